@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CTRL_PORTS := clk rst_n enable arm trig higher out droop_done ready timeout \
+	code7 code6 code5 code4 code3 code2 code1 code0 cap_en sar sample
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+STEP ?= 0.03
+export TMPDIR := /tmp
+export PDK := ihp-sg13g2
+
+.PHONY: build capture test unit ctrl-edges signoff lock \
+	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean
+
+build: build/horde_ctrl.spice
+
+build/horde_ctrl.json: rtl/horde_ctrl.sv rtl/synth.tcl
+	@mkdir -p build
+	yosys -q -l build/synth.log -c rtl/synth.tcl -- $@
+
+build/horde_ctrl.spice: build/horde_ctrl.json scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $(STDCELL_SPICE) $@ --top horde_ctrl --ports "$(CTRL_PORTS)"
+
+capture: build
+	signoff sim signoff/horde.toml droop --corner $(CORNER) --at istep=$(STEP)
+
+unit:
+	python3 -m pytest -q tests
+
+ctrl-edges: build/ctrl_edges.vvp
+	vvp -n build/ctrl_edges.vvp
+
+build/ctrl_edges.vvp: rtl/horde_ctrl.sv tests/ctrl_edges_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+lock:
+	signoff lock
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: build unit ctrl-edges signoff
+
+droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge: build
+	signoff sim signoff/horde.toml $@ --corner $(CORNER)
+
+clean:
+	rm -rf build

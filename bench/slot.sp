@@ -1,0 +1,215 @@
+capture slot timing with the comparator
+
+* At ss and -40 C the operating point of these blocks together can reach NaN.
+* Starting from gmin stepping, with a shunt on the leakage-only nodes, avoids it.
+.option noopiter rshunt=1e13
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* clock and controller outputs through kit cells
+* Rising edges at 30 ns + k 20 ns. cap_en and sar move 0.3 ns after a rising
+* edge, as the controller's registers do.
+vclk_src clk_in 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+xclk_buf clk clk_in vdd vss sg13g2_buf_4
+cw_clk clk vss 20f
+vcap_src cap_in 0 pwl(0 0 30.3n 0 30.35n {vdd} 190.3n {vdd} 190.35n 0)
+xcap_buf cap_en cap_in vdd vss sg13g2_buf_1
+vsar_src sar_in 0 pwl(0 0 190.3n 0 190.35n {vdd} 270.3n {vdd} 270.35n 0)
+xsar_buf sar sar_in vdd vss sg13g2_buf_1
+
+* rail, one level a slot, stepped halfway between edges
+vrail rail_step 0 pwl(0 0.800 35n 0.800 35.1n 0.790 45n 0.790 45.1n 0.795 55n 0.795 55.1n 0.788
++ 65n 0.788 65.1n 0.786 75n 0.786 75.1n 0.787 85n 0.787 85.1n 0.785 95n 0.785 95.1n 0.760
++ 105n 0.760 105.1n 0.758 115n 0.758 115.1n 0.759 125n 0.759 125.1n 0.761 135n 0.761
++ 135.1n 0.757 145n 0.757 145.1n 0.800 155n 0.800 155.1n 0.756 165n 0.756 165.1n 0.770
++ 175n 0.770 175.1n 0.755 185n 0.755 185.1n 0.754)
+
+* rail decoupling and sample_hold with the buffer input as its mux load
+rrail_src rail_step rail 1
+xcrail rail vss cap_cmim w=100u l=100u
+xsh rail hold_a hold_b buf_in track_a track_b sel_a vdd vss sample_hold
+cbuf_in buf_in vss 60f
+
+* dac top plate and replica, top 6 mV above
+vtop_src top_src 0 1.030
+vref_src ref_src 0 1.024
+rtop top_src top 10k
+rref ref_src top_ref 10k
+xctop top vss cap_cmim w=36.5u l=36.5u
+xcref top_ref vss cap_cmim w=36.5u l=36.5u
+
+* blocks on their own supply branches
+vmeas_ct vdd vdd_ct 0
+vmeas_cmp vdd vdd_cmp 0
+xtiming clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd_ct vss capture_timing
+xcmp hold_a hold_b top top_ref cmp_clk sar out valid vdd_cmp vss comparator
+
+* controller input
+xload_higher load_higher higher vdd vss sg13g2_inv_1
+
+.control
+set num_threads=1
+save v(clk) v(cap_en) v(sar) v(track_a) v(track_b) v(cmp_clk) v(sel_a) v(higher)
++ v(out) v(valid) v(hold_a) v(hold_b) i(vmeas_ct) i(vmeas_cmp)
+tran 0.1n 290n
+meas tran sim_end find v(clk) at=289n
+
+* supply current over six clock periods of capture
+meas tran i_ct avg i(vmeas_ct) from=50n to=170n
+meas tran i_cmp avg i(vmeas_cmp) from=50n to=170n
+let idd_ua = (i_ct + i_cmp) * 1e6
+
+* capture slots, slot 0 samples one rail level on both branches and is skipped
+let ran = 0 * abs(sim_end)
+let slot_errors = ran
+let aperture_rise = ran
+let aperture_fall = ran
+let cmp_max = ran
+let update_max = ran
+let min_diff = ran + 1
+let cases = vector(8) * 0
+let s = 1
+while s <= 15
+  let t_nom = 30n + 10n * s
+  let t_lo = t_nom - 1n
+  let t_hi = t_nom + 9.5n
+  let t_pre = t_nom - 0.2n
+  let rising = 1 - (s - 2 * floor(s / 2))
+  if rising = 1
+    meas tran t_edge when v(clk)=0.6 rise=1 from=$&t_lo to=$&t_hi
+  else
+    meas tran t_edge when v(clk)=0.6 fall=1 from=$&t_lo to=$&t_hi
+  end
+  meas tran t_cmp when v(cmp_clk)=0.6 rise=1 from=$&t_lo to=$&t_hi
+  meas tran ha find v(hold_a) at=t_cmp
+  meas tran hb find v(hold_b) at=t_cmp
+  meas tran sel_pre find v(sel_a) at=$&t_pre
+  meas tran higher_pre find v(higher) at=$&t_pre
+  meas tran sel_post find v(sel_a) at=$&t_hi
+  meas tran higher_post find v(higher) at=$&t_hi
+  let held_a = sel_pre gt 0.6
+  let new_a = sel_post gt 0.6
+  let higher_new = higher_post gt 0.6
+  let expect_a = ha lt hb
+  let expect_higher = 1 - abs(expect_a - held_a)
+  if new_a <> expect_a
+    let slot_errors = slot_errors + 1
+  end
+  if higher_new <> expect_higher
+    let slot_errors = slot_errors + 1
+  end
+  if abs(ha - hb) < min_diff
+    let min_diff = abs(ha - hb)
+  end
+  let case = 4 * rising + 2 * held_a + expect_higher
+  let cases[case] = 1
+
+  * aperture on the branch that sampled
+  if held_a
+    meas tran t_track when v(track_b)=0.6 fall=1 from=$&t_lo to=$&t_hi
+  else
+    meas tran t_track when v(track_a)=0.6 fall=1 from=$&t_lo to=$&t_hi
+  end
+  let aperture = t_track - t_edge
+  if rising
+    if aperture > aperture_rise
+      let aperture_rise = aperture
+    end
+  else
+    if aperture > aperture_fall
+      let aperture_fall = aperture
+    end
+  end
+  if t_cmp - t_edge > cmp_max
+    let cmp_max = t_cmp - t_edge
+  end
+
+  * update time of whichever output moved
+  if new_a <> held_a
+    meas tran t_sel when v(sel_a)=0.6 cross=1 from=$&t_edge to=$&t_hi
+    if t_sel - t_edge > update_max
+      let update_max = t_sel - t_edge
+    end
+  end
+  let higher_old = higher_pre gt 0.6
+  if higher_new <> higher_old
+    meas tran t_higher when v(higher)=0.6 cross=1 from=$&t_edge to=$&t_hi
+    if t_higher - t_edge > update_max
+      let update_max = t_higher - t_edge
+    end
+  end
+
+  * the holder never tracks, the other branch tracks again before the next edge
+  let t_from = t_edge + 0.6n
+  let t_next = t_nom + 9.9n
+  let t_late = t_nom + 9.5n
+  if new_a
+    meas tran holder_track max v(track_a) from=$&t_from to=$&t_next
+    meas tran other_track find v(track_b) at=$&t_late
+  else
+    meas tran holder_track max v(track_b) from=$&t_from to=$&t_next
+    meas tran other_track find v(track_a) at=$&t_late
+  end
+  if holder_track > 0.2
+    let slot_errors = slot_errors + 1
+  end
+  if other_track < 0.6
+    let slot_errors = slot_errors + 1
+  end
+  let s = s + 1
+end
+let slot_cases = mean(cases) * 8
+
+* idle, then hold and sar mode, then idle again
+let mode_errors = ran
+meas tran idle_ta min v(track_a) from=5n to=30n
+meas tran idle_tb min v(track_b) from=5n to=30n
+meas tran idle_cmp max v(cmp_clk) from=0 to=30n
+meas tran idle_sel find v(sel_a) at=29n
+meas tran sar_ta max v(track_a) from=191n to=270n
+meas tran sar_tb max v(track_b) from=191n to=270n
+meas tran sar_sel_start find v(sel_a) at=192n
+meas tran sar_sel_end find v(sel_a) at=270n
+meas tran end_ta find v(track_a) at=285n
+meas tran end_tb find v(track_b) at=285n
+meas tran end_sel find v(sel_a) at=285n
+if idle_ta < 0.6 | idle_tb < 0.6 | idle_cmp > 0.6 | idle_sel < 0.6
+  let mode_errors = mode_errors + 1
+end
+if sar_ta > 0.6 | sar_tb > 0.6 | abs(sar_sel_end - sar_sel_start) > 0.6
+  let mode_errors = mode_errors + 1
+end
+if end_ta < 0.6 | end_tb < 0.6 | end_sel < 0.6
+  let mode_errors = mode_errors + 1
+end
+let k = 0
+while k < 4
+  let t_fall_pulse = 201.5n + 20n * k
+  let t_rise_quiet = 211.5n + 20n * k
+  let t_read = 204n + 20n * k
+  meas tran cmp_after_fall find v(cmp_clk) at=$&t_fall_pulse
+  meas tran cmp_after_rise find v(cmp_clk) at=$&t_rise_quiet
+  meas tran sar_out find v(out) at=$&t_read
+  if cmp_after_fall < 0.6 | cmp_after_rise > 0.6 | sar_out < 0.6
+    let mode_errors = mode_errors + 1
+  end
+  let k = k + 1
+end
+
+let aperture_rise_ns = aperture_rise * 1e9
+let aperture_fall_ns = aperture_fall * 1e9
+let cmp_ns = cmp_max * 1e9
+let update_ns = update_max * 1e9
+let min_diff_mv = min_diff * 1e3
+echo "aperture_rise_ns = $&aperture_rise_ns"
+echo "aperture_fall_ns = $&aperture_fall_ns"
+echo "cmp_ns = $&cmp_ns"
+echo "update_ns = $&update_ns"
+echo "slot_errors = $&slot_errors"
+echo "slot_cases = $&slot_cases"
+echo "mode_errors = $&mode_errors"
+echo "min_diff_mv = $&min_diff_mv"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

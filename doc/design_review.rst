@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started. Each finding
+below gives the failing case, its severity, the fix, and the test or run that covers it. Figures
+come from schematic simulations (no layout exists yet) and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A half-size dummy driven between ``vss`` and ``vdd`` cannot cancel a bootstrapped
+       switch, whose gate-source voltage is ``vdd`` at every rail level; pedestal -2 to -5 mV.
+     - blocker
+     - Main NMOS about 5 um into 3 pF; the NMOS dummy has its own antiphase bootstrap,
+       referred to the rail and frozen once on.
+     - R1_RUN
+   * - R2
+     - A PMOS well on the rail couples the rail's recovery into the hold node (13 fF against
+       2.1 pF, about 2.2 mV).
+     - blocker
+     - Switch and dummy wells on ``vdd``; the drawn core keeps rail-to-hold capacitance at
+       2 fF or less.
+     - Not run yet: it needs the drawn core and the hold bench on the extracted netlist.
+       The wells are on ``vdd`` in ``spice/sample_hold.spice``.
+   * - R3
+     - PMOS off leakage at ff, 85 C, 1.14 V with the rail back at 1.1 V drifts the hold node
+       by up to 5.5 mV in 2 us; the ff_hot corner at 1.26 V hides it.
+     - major
+     - PMOS of 4 squares or fewer at L 0.5 um or more, 3 pF hold capacitor.
+     - R3_RUN
+   * - R4
+     - SAR kickback on the floating top plate against a stiff ``vref`` input gives a fixed
+       code offset of 1 to 2 LSB.
+     - major
+     - A floating replica equal to the array, reset with the top plate by an identical
+       switch, is the SAR pair's reference input.
+     - R4_RUN
+   * - R5
+     - The idle comparator pair's floating source conducts back into the latch.
+     - major
+     - Series switches, opened by the mode, between each pair's drains and the latch.
+     - R5_RUN
+   * - R6
+     - Length mismatch of L 0.13 um input pairs gives about 3 mV sigma alone.
+     - major
+     - Comparator and buffer input pairs at L 0.5 um or more.
+     - R6_RUN
+   * - R7
+     - A minimum just after a falling-edge sample, counted on rising edges only, raises
+       ``droop_done`` up to 60 ns plus clock-to-output after the minimum.
+     - major
+     - The count runs and ``droop_done`` is registered on both edges.
+     - R7_RUN
+   * - R8
+     - Charge sharing between the buffer input and the new holder at a holder swap gave 0.2 to
+       7 mV.
+     - major
+     - Mux time constant 1 ns or less, buffer input 3 % of the hold capacitor or less.
+     - R8_RUN
+   * - R9
+     - An NMOS input pair in strong inversion leaves the tail 0.05 V at 0.65 V, ss, -40 C.
+     - major
+     - Stage 1 at 50 nA per square or less with a weak-inversion tail.
+     - R9_RUN
+   * - R10
+     - A pass array fed from the corner's ``vdd`` gives droops outside 45 to 350 mV at the
+       extreme corners.
+     - blocker
+     - The bench pass array has its own ``vldo`` source; the droop bench withholds its figures
+       outside the range.
+     - R10_RUN
+   * - R11
+     - The plan counted 257 DAC units.
+     - minor
+     - 256 units: a dummy and groups of 1 to 128; the dummy goes to ``vss`` in conversion.
+     - R11_RUN
+   * - R12
+     - About 24 whole-circuit runs at 17 to 35 core-minutes each exceed the 30-minute CI aim.
+     - major
+     - The hold bench runs the core alone; whole-circuit runs start from an operating point,
+       arm shortly before the step, stop at ``ready`` and save only measured nodes.
+     - R12_RUN
+
+Second review
+-------------
+
+A second reading of the plan found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Stored error and hold drift are set on the extracted core, but only the schematic is
+       simulated, so a layout with 30 fF from the rail to a hold node passes.
+     - blocker
+     - A configuration of kind analog for the drawn core, with DRC, LVS and the droop and
+       hold benches on the extracted netlist.
+     - Not built yet: the core has no layout. Listed in ``signoff/pending``.
+   * - S2
+     - Hold drift is never judged at ff, 85 C and 1.14 V, where the PMOS off gate drive is
+       lowest and leakage 10 to 20 times higher than at 1.26 V.
+     - major
+     - A row of the project's own at ff, 85 C, 1.14 V holding the drift to 1 mV.
+     - S2_RUN
+   * - S3
+     - The droop bench accepts any droop of 45 to 350 mV, so a bench that never goes below
+       0.76 V passes and the range down to 0.65 V is never exercised.
+     - major
+     - The droop bench withholds its figures unless 10 mA gives 45 to 60 mV and 60 mA gives
+       330 to 350 mV.
+     - S3_RUN
+   * - S4
+     - Arming while ``trig`` is still high from an earlier droop either converts the
+       recovering rail or misses the next droop.
+     - major
+     - ``trig`` is accepted only after it has been sampled low since ``arm``; the 1024-cycle
+       limit runs from ``arm``.
+     - ``tests/ctrl_edges_tb.sv``, case "armed while trig high" and the droop that follows
+       it: both pass in Icarus.

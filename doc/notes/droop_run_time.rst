@@ -1,0 +1,13 @@
+Droop bench: run time
+=====================
+
+A whole-circuit run took 3.3 s of CPU for each simulated ns at tt (100 ns in 326 s), about
+55 minutes for a capture and conversion. The controller's gate netlist is 2446 of the 3116
+transistors, and every clock edge needs about 300 time points at 10 ps. These changes were
+made: ``reltol`` 1e-3 in the droop deck (hold, buffer and rail nodes agreed with 1e-4 within
+0.1 mV over the first 100 ns), 8 settle cycles in place of 25 (the buffer settles in 280 ns
+at every corner from a 0.3 V step, and it follows the holder through the capture, so the last
+step is small), the step 55 ns after ``arm``, a stop at ``ready``, and only measured nodes
+saved. A tt run now takes about 14 CPU minutes. KLU failed at the first time point (node
+``vref``) and was not used. The ss_cold run at 60 mA did not finish within 30 minutes, so
+the 12-minute budget of the plan is not met.

@@ -1,0 +1,16 @@
+yosys -import
+
+set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set out [lindex $argv 0]
+
+read_slang rtl/horde_ctrl.sv
+hierarchy -check -top horde_ctrl
+synth -top horde_ctrl -flatten
+dfflibmap -liberty $lib
+abc -liberty $lib
+hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+setundef -zero
+splitnets -ports
+opt_clean -purge
+stat -liberty $lib
+write_json $out
