@@ -62,7 +62,7 @@ Turns every edge of ``clk`` into one capture slot. Built from kit standard cells
 and own devices.
 
 =============== ============================================================
-Mode            Behaviour
+Mode            Behaviour (``sar`` high wins over ``cap_en``)
 =============== ============================================================
 idle            ``cap_en`` low, ``sar`` low: both branches track, ``sel_a``
                 high, no comparator clock
@@ -143,17 +143,21 @@ horde_ctrl
 ----------
 
 ``.subckt horde_ctrl clk rst_n enable arm trig higher out droop_done ready timeout
-code7 .. code0 cap_en sar sample b7 .. b0 vdd vss``
+code7 .. code0 cap_en sar sample vdd vss``
 
-Synthesised from ``rtl/horde_ctrl.sv`` to kit standard cells by ``make build``.
+Synthesised from ``rtl/horde_ctrl.sv`` to kit standard cells by ``make build``. The SAR
+register is also the code register, so ``code7 .. code0`` drive the DAC bits. ``arm`` passes a
+two-stage synchroniser. ``trig`` is accepted only after it has been sampled low since ``arm``,
+and both 1024-cycle limits count from ``arm`` and from the accepted ``trig``.
 
-======= ===========================================================================
-State   Outputs
-======= ===========================================================================
-idle    ``cap_en`` low, ``sar`` low, ``sample`` high; after ``rst_n`` and after ``ready``
-capture ``cap_en`` high; counts higher slots on both ``clk`` edges after ``trig``
-settle  ``sar`` high, ``sample`` high, buffer settling
-convert ``sample`` low from a falling edge; one bit a cycle, bit set on a rising
-        edge, comparator fired on the falling edge, result read on the next
-        rising edge (``out`` high clears the bit)
-======= ===========================================================================
+======== ===========================================================================
+State    Outputs
+======== ===========================================================================
+idle     ``cap_en`` low, ``sar`` low, ``sample`` high; after ``rst_n`` and after ``ready``
+capture  ``cap_en`` high; counts higher slots on both ``clk`` edges after ``trig``
+handover ``sar`` high one clock before ``cap_en`` falls, so the timing never passes idle
+settle   ``sar`` high, ``sample`` high, 8 clocks of buffer settling
+convert  ``sample`` low from a falling edge; one bit a cycle, bit set on a rising
+         edge, comparator fired on the falling edge, result read on the next
+         rising edge (``out`` high clears the bit)
+======== ===========================================================================

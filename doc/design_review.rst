@@ -20,7 +20,7 @@ come from schematic simulations (no layout exists yet) and name their run.
      - blocker
      - Main NMOS about 5 um into 3 pF; the NMOS dummy has its own antiphase bootstrap,
        referred to the rail and frozen once on.
-     - R1_RUN
+     - Pedestal bench at 0.65 and 0.955 V: -0.05 to -0.15 mV at tt, ss_cold and ff_hot. The stored-error row at ff_hot, 10 mA, is in the sign-off run.
    * - R2
      - A PMOS well on the rail couples the rail's recovery into the hold node (13 fF against
        2.1 pF, about 2.2 mV).
@@ -34,59 +34,59 @@ come from schematic simulations (no layout exists yet) and name their run.
        by up to 5.5 mV in 2 us; the ff_hot corner at 1.26 V hides it.
      - major
      - PMOS of 4 squares or fewer at L 0.5 um or more, 3 pF hold capacitor.
-     - R3_RUN
+     - Hold bench at ff_hot (1.26 V, 85 C): 0.82 mV at 0.65 V and 0.34 mV at 0.955 V. The 1.14 V case is the row hold_drift_low_supply. The 125 C crossing run is not done yet.
    * - R4
      - SAR kickback on the floating top plate against a stiff ``vref`` input gives a fixed
        code offset of 1 to 2 LSB.
      - major
      - A floating replica equal to the array, reset with the top plate by an identical
        switch, is the SAR pair's reference input.
-     - R4_RUN
+     - Code-edge bench (DAC and comparator in SAR mode): worst edge error 0.50, 0.77 and 0.97 mV at tt, ss_cold and ff_hot.
    * - R5
      - The idle comparator pair's floating source conducts back into the latch.
      - major
      - Series switches, opened by the mode, between each pair's drains and the latch.
-     - R5_RUN
+     - Offset bench in both modes with the idle pair at its real gate voltages, 30 samples at tt: sigma 3.77 mV (capture pair, 0.65 V) and 4.01 mV (SAR pair, 0.65 V), decision 0.61 ns after the comparator clock for 1 mV at tt. The 1 mV decision time at ss_cold is not recorded yet.
    * - R6
      - Length mismatch of L 0.13 um input pairs gives about 3 mV sigma alone.
      - major
      - Comparator and buffer input pairs at L 0.5 um or more.
-     - R6_RUN
+     - Comparator pairs are 20/0.5 um, buffer pairs 1/8 um fingers. The offset row at 1.0 V common mode is in the sign-off run; the runs at 0.65 V are given under R5.
    * - R7
      - A minimum just after a falling-edge sample, counted on rising edges only, raises
        ``droop_done`` up to 60 ns plus clock-to-output after the minimum.
      - major
      - The count runs and ``droop_done`` is registered on both edges.
-     - R7_RUN
+     - ``tests/ctrl_edges_tb.sv`` in Icarus: 39.5 ns after a minimum that follows a rising and a falling edge. In the droop bench at tt every minimum fell after a rising edge, because the bench DLDO updates on rising edges, so the falling-edge case is covered in Icarus only.
    * - R8
      - Charge sharing between the buffer input and the new holder at a holder swap gave 0.2 to
        7 mV.
      - major
      - Mux time constant 1 ns or less, buffer input 3 % of the hold capacitor or less.
-     - R8_RUN
+     - Hold bench holder swap: +0.83 and -0.23 mV at 0.65 and 0.955 V (tt), +0.77 and -0.63 mV (ff_hot).
    * - R9
      - An NMOS input pair in strong inversion leaves the tail 0.05 V at 0.65 V, ss, -40 C.
      - major
      - Stage 1 at 50 nA per square or less with a weak-inversion tail.
-     - R9_RUN
+     - Buffer DC sweep at ss_cold: least tail headroom 245 mV, least gain 67.8 dB, worst error 0.027 mV over 0.65 to 0.955 V.
    * - R10
      - A pass array fed from the corner's ``vdd`` gives droops outside 45 to 350 mV at the
        extreme corners.
      - blocker
      - The bench pass array has its own ``vldo`` source; the droop bench withholds its figures
        outside the range.
-     - R10_RUN
+     - Droop bench at tt: 53.9, 150.4 and 342.9 mV for 10, 30 and 60 mA. The ss_cold and ff_hot droops are in the sign-off run; the bench rail is tuned at tt only (``signoff/pending``).
    * - R11
      - The plan counted 257 DAC units.
      - minor
      - 256 units: a dummy and groups of 1 to 128; the dummy goes to ``vss`` in conversion.
-     - R11_RUN
+     - Code-edge bench: codes 0 and 255 are reached at tt, ss_cold and ff_hot.
    * - R12
      - About 24 whole-circuit runs at 17 to 35 core-minutes each exceed the 30-minute CI aim.
      - major
      - The hold bench runs the core alone; whole-circuit runs start from an operating point,
        arm shortly before the step, stop at ``ready`` and save only measured nodes.
-     - R12_RUN
+     - A droop run at tt takes 14 to 16 CPU minutes. The ss_cold run at 60 mA did not finish within 30 minutes, over the 12-minute budget; see ``doc/notes/droop_run_time.rst``.
 
 Second review
 -------------
@@ -114,14 +114,14 @@ A second reading of the plan found four more cases.
        lowest and leakage 10 to 20 times higher than at 1.26 V.
      - major
      - A row of the project's own at ff, 85 C, 1.14 V holding the drift to 1 mV.
-     - S2_RUN
+     - The row hold_drift_low_supply of ``signoff/horde.toml``: 0.91 mV at 0.65 V and 0.31 mV at 0.955 V held (hold bench, ff, 85 C, 1.14 V, schematic). The extracted core is not drawn yet.
    * - S3
      - The droop bench accepts any droop of 45 to 350 mV, so a bench that never goes below
        0.76 V passes and the range down to 0.65 V is never exercised.
      - major
      - The droop bench withholds its figures unless 10 mA gives 45 to 60 mV and 60 mA gives
        330 to 350 mV.
-     - S3_RUN
+     - The droop deck withholds its figures outside those windows. At tt the bench gives 53.9 and 342.9 mV; at ss_cold and ff_hot the pass array is not tuned yet (``signoff/pending``).
    * - S4
      - Arming while ``trig`` is still high from an earlier droop either converts the
        recovering rail or misses the next droop.
