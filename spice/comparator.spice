@@ -5,9 +5,9 @@ xsar_n sar_n sar vdd vss sg13g2_inv_1
 xsar_p sar_p sar_n vdd vss sg13g2_inv_1
 
 * clock tail and mode tails
-xmtail tail cmp_clk vss vss sg13_lv_nmos w=1.5u l=0.5u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ limits the pair current at 1 V common mode
-xmmode_a src_a sar_n tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ low ohm above the tail, off when idle
-xmmode_b src_b sar_p tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ low ohm above the tail, off when idle
+xmtail tail cmp_clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ low vds at 0.65 V common mode
+xmmode_a src_a sar_n tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ as tail, off when idle
+xmmode_b src_b sar_p tail vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=9.36u ps=18.72u $ as tail, off when idle
 
 * capture pair
 xmin_ap drain_ap hold_a src_a vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32.0u $ 10 um2 for 1.2 mV sigma
@@ -18,37 +18,30 @@ xmin_bp drain_bp top src_b vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd
 xmin_bn drain_bn top_ref src_b vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=21.4u ps=32.0u $ 10 um2 for 1.2 mV sigma
 
 * series switches to the latch
-* NMOS only, so each works as a cascode that keeps its pair saturated while
-* the latch nodes fall, and precharges int to about vdd less a threshold.
-xmsw_ap int_p sar_n drain_ap vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ low ohm once int falls
-xmsw_an int_n sar_n drain_an vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmsw_bp int_p sar_p drain_bp vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmsw_bn int_n sar_p drain_bn vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-
-* integration caps
-xcint_ap drain_ap vss cap_cmim w=3.65u l=3.65u $ 20 fF, slows the drains so the latch engages while the pair is saturated
-xcint_an drain_an vss cap_cmim w=3.65u l=3.65u
-xcint_bp drain_bp vss cap_cmim w=3.65u l=3.65u
-xcint_bn drain_bn vss cap_cmim w=3.65u l=3.65u
+xmsw_apn int_p sar_n drain_ap vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ low ohm next to the pair
+xmsw_app int_p sar_p drain_ap vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ passes the first drop from vdd
+xmsw_ann int_n sar_n drain_an vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsw_anp int_n sar_p drain_an vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsw_bpn int_p sar_p drain_bp vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsw_bpp int_p sar_n drain_bp vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsw_bnn int_n sar_p drain_bn vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmsw_bnp int_n sar_n drain_bn vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * regenerative latch
-xmlat_np lat_p lat_n int_p vss sg13_lv_nmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 1 um2, its offset dominates after the pair
-xmlat_nn lat_n lat_p int_n vss sg13_lv_nmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmlat_pp lat_p lat_n vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ balanced against the nmos
-xmlat_pn lat_n lat_p vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmlat_np lat_p lat_n int_p vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ offset divided by pair gain
+xmlat_nn lat_n lat_p int_n vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmlat_pp lat_p lat_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ balanced against the nmos
+xmlat_pn lat_n lat_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * reset to vdd
 xmrst_lp lat_p cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ reset has 5 ns
 xmrst_ln lat_n cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmrst_ip int_p cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmrst_in int_n cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmrst_ap drain_ap cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmrst_an drain_an cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmrst_bp drain_bp cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmrst_bn drain_bn cmp_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* int equalizer
-* The int nodes recover through the switches in subthreshold and would keep a
-* trace of the last decision; shorting them in reset removes it.
-xmeq int_p cmp_clk int_n vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ only matched while off
 
 * pair sources to vdd in reset
 * An idle pair then sits exactly as in reset, so a mode change moves no
