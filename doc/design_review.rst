@@ -75,7 +75,7 @@ come from schematic simulations (no layout exists yet) and name their run.
      - blocker
      - The bench pass array has its own ``vldo`` source; the droop bench withholds its figures
        outside the range.
-     - Droop bench at tt: 53.9, 150.4 and 342.9 mV for 10, 30 and 60 mA. The ss_cold and ff_hot droops are in the sign-off run; the bench rail is tuned at tt only (``signoff/pending``).
+     - Droop bench, 10, 30 and 60 mA: 53.9, 150.4 and 342.9 mV at tt; 24.8, 118.3 and 315.6 mV at ss_cold; 102.9 and 199.9 mV at ff_hot for 10 and 30 mA (clean-clone sign-off run). The 30 mA droops lie inside 45 to 350 mV everywhere, but the bench rail is tuned at tt only, so the 10 and 60 mA windows are missed at the extreme corners (``signoff/pending``).
    * - R11
      - The plan counted 257 DAC units.
      - minor
@@ -86,7 +86,7 @@ come from schematic simulations (no layout exists yet) and name their run.
      - major
      - The hold bench runs the core alone; whole-circuit runs start from an operating point,
        arm shortly before the step, stop at ``ready`` and save only measured nodes.
-     - A droop run at tt takes 14 to 16 CPU minutes. The ss_cold run at 60 mA did not finish within 30 minutes, over the 12-minute budget; see ``doc/notes/droop_run_time.rst``.
+     - The ss_cold run at 60 mA took 17 minutes in the clean-clone sign-off run (eight runs on eight cores), over the 12-minute budget; see ``doc/notes/droop_run_time.rst`` for what was changed.
 
 Second review
 -------------
@@ -121,7 +121,7 @@ A second reading of the plan found four more cases.
      - major
      - The droop bench withholds its figures unless 10 mA gives 45 to 60 mV and 60 mA gives
        330 to 350 mV.
-     - The droop deck withholds its figures outside those windows. At tt the bench gives 53.9 and 342.9 mV; at ss_cold and ff_hot the pass array is not tuned yet (``signoff/pending``).
+     - The droop deck withholds its figures outside those windows. At tt the bench gives 53.9 and 342.9 mV; at ss_cold 24.8 and 315.6 mV and at ff_hot 102.9 mV for 10 mA, so those figures are withheld until the pass array is tuned per corner (``signoff/pending``).
    * - S4
      - Arming while ``trig`` is still high from an earlier droop either converts the
        recovering rail or misses the next droop.

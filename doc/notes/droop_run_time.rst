@@ -8,6 +8,8 @@ made: ``reltol`` 1e-3 in the droop deck (hold, buffer and rail nodes agreed with
 0.1 mV over the first 100 ns), 8 settle cycles in place of 25 (the buffer settles in 280 ns
 at every corner from a 0.3 V step, and it follows the holder through the capture, so the last
 step is small), the step 55 ns after ``arm``, a stop at ``ready``, and only measured nodes
-saved. A tt run now takes about 14 CPU minutes. KLU failed at the first time point (node
-``vref``) and was not used. The ss_cold run at 60 mA did not finish within 30 minutes, so
-the 12-minute budget of the plan is not met.
+saved. KLU failed at the first time point (node ``vref``) and was not used. The first
+ss_cold run at 60 mA did not finish within 30 minutes because its operating point had failed
+(NaN on every node); with ``rshunt`` set it took 17 minutes in the clean-clone sign-off run,
+with eight runs sharing the eight cores, and every tt run took 17 minutes there too. That is
+over the 12-minute budget of the plan.

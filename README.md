@@ -31,25 +31,28 @@ once it is on, so that it cancels the main switch's charge at every rail level. 
 
 ## Results
 
-Figures from `signoff sim` runs of the schematic (no layout is drawn yet). The whole-circuit
-figures come from the droop bench at tt; the block figures name their bench and corner.
+Figures from simulations of the schematic (no layout is drawn yet). The whole-circuit
+figures come from the droop bench at tt in a `signoff run` of a clean clone; the block figures
+come from `signoff sim` runs and name their bench and corner.
 
 | Row | Limit | Figure | Run |
 | --- | --- | --- | --- |
-| code error, whole circuit | 8 mV | 1.02, 0.45, 4.02 mV at 10, 30, 60 mA | droop, tt |
-| stored-droop error | 3 mV | 0.57, 1.89, 2.43 mV | droop, tt |
-| droop_done after the true minimum | 0 to 60 ns | 30.2, 40.3, 40.0 ns | droop, tt |
+| code error, whole circuit | 8 mV | 0.97, 0.60, 6.14 mV at 10, 30, 60 mA | droop, tt |
+| stored-droop error | 3 mV | 1.39, 1.92, 2.38 mV | droop, tt |
+| droop_done after the true minimum | 0 to 60 ns | 40.2, 40.3, 40.0 ns | droop, tt |
 | average supply current | 430 uA | 222, 221, 220 uA | droop, tt |
-| bench droop | 45-60, 45-350, 330-350 mV | 53.9, 150.4, 342.9 mV | droop, tt |
+| code error at 30 mA, other corners | 8 mV | 0.28 mV (ss_cold), 0.37 mV (ff_hot) | droop |
+| bench droop | 45-60, 45-350, 330-350 mV | 53.9, 150.3, 344.8 mV (tt); 24.8, 118.3, 315.6 mV (ss_cold) | droop |
 | comparator offset sigma | 4 mV | 3.8 to 4.0 mV (30 samples) | offset, tt |
 | hold drift, 2 us at 85 C | 1 mV | 1.02 mV at 0.65 V, 0.08 mV at 0.955 V (tt); 0.82 and 0.34 mV (ff_hot) | hold |
 | buffer phase margin | 55 deg | 71.8 to 74.5 deg | buffer_loop, all three corners |
 | bias start-up | 5 us | 1.28, 1.47, 1.31 us | startup, tt, ss_cold, ff_hot |
 | pedestal | 0.5 mV budget | -0.05 to -0.15 mV over 0.65 to 0.955 V | pedestal, all three corners |
 
-Rows that are not met, and parts not built yet, stand in `signoff/pending`. A droop run at tt
-takes about 14 CPU minutes; the ss_cold run at 60 mA did not finish within 30 minutes
-(see `doc/notes/droop_run_time.rst`).
+Rows that are not met, and parts not built yet, stand in `signoff/pending`. A droop run takes
+about 17 minutes at tt and ss_cold with eight runs sharing eight cores
+(`doc/notes/droop_run_time.rst`). The whole CI run had not been timed to its end when this
+was written; `.ci/run` prints its time on its last line.
 
 ## Use
 
