@@ -9,13 +9,14 @@ vss vss 0 0
 
 * clock and controller outputs through kit cells
 * Rising edges at 30 ns + k 20 ns. cap_en and sar move 0.3 ns after a rising
-* edge, as the controller's registers do.
+* edge, as the controller's registers do; sar rises one clock before cap_en
+* falls, as at the end of a capture.
 vclk_src clk_in 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 xclk_buf clk clk_in vdd vss sg13g2_buf_4
 cw_clk clk vss 20f
 vcap_src cap_in 0 pwl(0 0 30.3n 0 30.35n {vdd} 190.3n {vdd} 190.35n 0)
 xcap_buf cap_en cap_in vdd vss sg13g2_buf_1
-vsar_src sar_in 0 pwl(0 0 190.3n 0 190.35n {vdd} 270.3n {vdd} 270.35n 0)
+vsar_src sar_in 0 pwl(0 0 170.3n 0 170.35n {vdd} 270.3n {vdd} 270.35n 0)
 xsar_buf sar sar_in vdd vss sg13g2_buf_1
 
 * rail, one level a slot, stepped halfway between edges
@@ -70,7 +71,7 @@ let update_max = ran
 let min_diff = ran + 1
 let cases = vector(8) * 0
 let s = 1
-while s <= 15
+while s <= 13
   let t_nom = 30n + 10n * s
   let t_lo = t_nom - 1n
   let t_hi = t_nom + 9.5n
@@ -161,15 +162,16 @@ while s <= 15
 end
 let slot_cases = mean(cases) * 8
 
-* idle, then hold and sar mode, then idle again
+* idle, then the handover with cap_en and sar both high, hold and sar mode,
+* then idle again
 let mode_errors = ran
 meas tran idle_ta min v(track_a) from=5n to=30n
 meas tran idle_tb min v(track_b) from=5n to=30n
 meas tran idle_cmp max v(cmp_clk) from=0 to=30n
 meas tran idle_sel find v(sel_a) at=29n
-meas tran sar_ta max v(track_a) from=191n to=270n
-meas tran sar_tb max v(track_b) from=191n to=270n
-meas tran sar_sel_start find v(sel_a) at=192n
+meas tran sar_ta max v(track_a) from=171n to=270n
+meas tran sar_tb max v(track_b) from=171n to=270n
+meas tran sar_sel_start find v(sel_a) at=172n
 meas tran sar_sel_end find v(sel_a) at=270n
 meas tran end_ta find v(track_a) at=285n
 meas tran end_tb find v(track_b) at=285n
@@ -184,10 +186,10 @@ if end_ta < 0.6 | end_tb < 0.6 | end_sel < 0.6
   let mode_errors = mode_errors + 1
 end
 let k = 0
-while k < 4
-  let t_fall_pulse = 201.5n + 20n * k
-  let t_rise_quiet = 211.5n + 20n * k
-  let t_read = 204n + 20n * k
+while k < 5
+  let t_fall_pulse = 181.5n + 20n * k
+  let t_rise_quiet = 191.5n + 20n * k
+  let t_read = 184n + 20n * k
   meas tran cmp_after_fall find v(cmp_clk) at=$&t_fall_pulse
   meas tran cmp_after_rise find v(cmp_clk) at=$&t_rise_quiet
   meas tran sar_out find v(out) at=$&t_read
