@@ -7,24 +7,28 @@ xen_bias nb enable_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68
 xen_gate n1 enable vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input stage
-* tail, two bias fingers
-xtail tail nb vss vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
-* narrow long fingers: Vgs near 0.45 V at ss_cold keeps the pair saturated at 0.955 V
-xin_fb nm fb tail vss sg13_lv_nmos w=4u l=8u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u
-xin_in n1 in tail vss sg13_lv_nmos w=4u l=8u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u
-* mirror, 1/50 of the output device
-xload_d nm nm vdd vdd sg13_lv_pmos w=15u l=1u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u
-xload n1 nm vdd vdd sg13_lv_pmos w=15u l=1u ng=3 ad=3.4p as=3.4p pd=21.36u ps=21.36u
+* tail, six bias fingers, 12 uA
+* The buffer follows the holder through capture. Slower, it fell 120 to 170 mV
+* behind a 60 mA droop, and the charge that its input gate took while catching
+* up came off the holder (3.9 mV).
+xtail tail nb vss vss sg13_lv_nmos w=6u l=8u ng=6 ad=1.02p as=1.36p pd=8.04u ps=10.72u
+* 20 um2 for 1.2 mV pair sigma; tail 0.2 V above ground at 0.65 V, ss_cold
+xin_fb nm fb tail vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+xin_in n1 in tail vss sg13_lv_nmos w=5u l=4u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
+* mirror, 1/20 of the output device in the same 5/0.5 um fingers
+xload_d nm nm vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+xload n1 nm vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
 
 * output stage
 * 5 um fingers, wide fingers raise the pmos threshold in the kit model
-xout out n1 vdd vdd sg13_lv_pmos w=750u l=1u ng=150 ad=127.5p as=129.2p pd=801u ps=811.7u
-* 45 bias fingers, about 100 uA
-xsink out nb vss vss sg13_lv_nmos w=45u l=8u ng=45 ad=7.82p as=7.82p pd=61.64u ps=61.64u
+* short, so its gate keeps the second pole near 60 MHz
+xout out n1 vdd vdd sg13_lv_pmos w=800u l=0.5u ng=160 ad=136p as=137.7p pd=854.4u ps=865.08u
+* 60 bias fingers, about 120 uA
+xsink out nb vss vss sg13_lv_nmos w=60u l=8u ng=60 ad=10.2p as=10.54p pd=80.4u ps=83.08u
 
 * compensation
-* about 1 kohm, above 1/gm of the output device so the zero is in the left half-plane
-xrz n1 nz vss rppd w=1u l=4u
-* 0.6 pF, unity gain near 3.5 MHz into the array
-xcc nz out cap_cmim w=20u l=20u
+* about 2 kohm, above 1/gm of the output device so the zero is in the left half-plane
+xrz n1 nz vss rppd w=1u l=8u
+* 0.25 pF, unity gain near 15 MHz into the array
+xcc nz out cap_cmim w=13u l=13u
 .ends buffer
