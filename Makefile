@@ -7,8 +7,24 @@ CORNER ?= tt
 STEP ?= 0.03
 export TMPDIR := /tmp
 export PDK := ihp-sg13g2
+export PDK_ROOT
+RAIL_CORNERS ?= tt ss_cold ff_hot
 
-.PHONY: build capture test unit ctrl-edges signoff lock \
+define RAIL_HEADER
+import sys, tomllib
+corners = {c["name"]: c for c in tomllib.load(open("signoff/horde.limits.toml", "rb"))["corner"]}
+corner = corners[sys.argv[1]]
+kit = sys.argv[2] + "/ihp-sg13g2"
+print(f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner['process']}")
+print(f".temp {corner['temp']}")
+print(f".param vdd={corner['vdd']}")
+for name, value in corner.get("params", {}).items():
+    print(f".param {name}={value}")
+print(f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+endef
+export RAIL_HEADER
+
+.PHONY: build capture test unit ctrl-edges signoff lock rail \
 	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean
 
 build: build/horde_ctrl.spice
@@ -46,6 +62,16 @@ test: build unit ctrl-edges signoff
 
 droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge: build
 	signoff sim signoff/horde.toml $@ --corner $(CORNER)
+
+# bench rail alone, each corner: droop and pre-step rail for 10, 30 and 60 mA, both edges
+rail:
+	@for corner in $(RAIL_CORNERS); do \
+		dir=build/rail/$$corner; mkdir -p $$dir; \
+		python3 -c "$$RAIL_HEADER" $$corner $(PDK_ROOT) > $$dir/rail_corner.spice || exit 1; \
+		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+		(cd $$dir && ngspice -b $(CURDIR)/bench/rail.sp > rail.log 2>&1) || exit 1; \
+		grep '^fall' $$dir/rail.log | sed "s/^/$$corner /"; \
+	done
 
 clean:
 	rm -rf build
