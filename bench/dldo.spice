@@ -2,7 +2,7 @@
 * unit k conducts once the clocked control word passes k + 0.5
 bg gs vss V = v(vldo) - (v(vldo) - v(vg)) * 0.5 * (1 + tanh(3 * (v(neff) - {k} - 0.5)))
 rg gs g 1k
-xp rail g vldo vldo sg13_lv_pmos w=40u l=0.13u ng=8 ad=3.4e-12 as=3.4e-12 pd=22.8u ps=22.8u $ 3.1 mA at ss_cold, 0.2 V across
+xp rail g vldo vldo sg13_lv_pmos w=40u l=0.13u ng=8 ad=3.4e-12 as=3.4e-12 pd=22.8u ps=22.8u $ 3.1 mA at ss_cold with 0.2 V across and the gate at 0 V: 1.5 times iu
 .ends bench_dldo_unit
 
 .subckt bench_dldo rail clk tick trig vldo vbench vss fall=0 iu=2m ki=11 kp=50 emax=0.18 g0=1u
