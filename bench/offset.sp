@@ -50,7 +50,9 @@ btop_ref top_ref_src 0 v = {sar} * v(neg) + (1 - {sar}) * v(vref)
 * input sampling fixture
 * The inputs are set while the comparator resets and float while it decides,
 * as the hold nodes and the top plate do; the idle pair's gates too.
-vtrack trk 0 pulse(0 1 11.2n 50p 50p 6.5n 10n)
+* After decision 15 they stay floating through the reset, for the residue.
+vtrack trk_clk 0 pulse(0 1 11.2n 50p 50p 6.5n 10n)
+btrack trk 0 v = time < 160n ? v(trk_clk) : 0
 ssmp_a hold_a_src hold_a trk 0 sw_fixture
 ssmp_b hold_b_src hold_b trk 0 sw_fixture
 ssmp_top top_src top trk 0 sw_fixture
@@ -84,12 +86,13 @@ xload_valid valid_load valid vdd vss sg13g2_inv_1
 .control
 set num_threads=1
 save v(sl) v(out) v(valid) v(cmp_clk) i(vmeas_cmp) v(in_p) v(in_n)
-tran 0.2n 162n
-meas tran sim_end find v(cmp_clk) at=161.5n
+tran 0.2n 167n
+meas tran sim_end find v(cmp_clk) at=166.5n
 
 * the slave after decision 12, within 8 uV of the flip
 meas tran offset_v find v(sl) at=136n
 let offset_mv = offset_v * 1e3
+let in_range = abs(offset_v) lt 0.0319
 
 * supply current over ten decisions at 100 MHz
 meas tran i_avg avg i(vmeas_cmp) from=28n to=128n
@@ -135,11 +138,26 @@ if n_min - n_edge < p_min - p_edge
   let kick_peak_mv = (n_min - n_edge) * 1e3
 end
 
-echo "offset_mv = $&offset_mv"
+* charge left on each input after decision 15 and its reset
+meas tran p_before find v(in_p) at=clk_n
+meas tran n_before find v(in_n) at=clk_n
+meas tran p_after find v(in_p) at=166n
+meas tran n_after find v(in_n) at=166n
+let residue_p_uv = (p_after - p_before) * 1e6
+let residue_n_uv = (n_after - n_before) * 1e6
+
+* the servo spans +-32 mV, a sample beyond it has no offset figure
+if in_range
+  echo "offset_mv = $&offset_mv"
+else
+  echo "servo_range_exceeded = 1"
+end
 echo "kick_p_mv = $&kick_p_mv"
 echo "kick_n_mv = $&kick_n_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
 echo "kick_peak_mv = $&kick_peak_mv"
+echo "residue_p_uv = $&residue_p_uv"
+echo "residue_n_uv = $&residue_n_uv"
 echo "cmp_idd_ua = $&cmp_idd_ua"
 echo "wrong_sign = $&wrong_sign"
 if wrong_sign = 0
