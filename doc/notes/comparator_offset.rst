@@ -214,3 +214,17 @@ copy of the deck, tt, old comparator, whose own offset was below 8 uV). A
 sample whose offset lies outside the servo's span prints
 ``servo_range_exceeded`` and no offset. One sample takes 6.6 CPU-seconds
 (120 samples in 787 s at tt).
+
+Open: capture slot timing
+-------------------------
+
+With this comparator the capture slot bench fails: ``slot_errors`` is 30 and
+``slot_cases`` 2 at tt and at ss_cold (``mode_errors`` 0, ``update_ns`` 0),
+where the old comparator gave 0 errors and an update 2.08 ns after the edge
+(slot bench, tt, schematic). The holder register in capture_timing samples
+``valid`` on a strobe from its delay line, about 1.5 ns after the comparator
+clock at tt, and the comparator's ``valid`` now rises 1.7 to 1.8 ns after it.
+The 2.5 ns decision limit at ss_cold is met, but the strobe follows gate
+delays and the resistive tail does not, so the comparator must decide within
+the strobe at every corner, which the 1.75/1 um tail misses. The tail and the
+strobe have to be set together before this comparator can be used.
