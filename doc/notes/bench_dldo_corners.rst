@@ -144,7 +144,8 @@ Whole circuit at tt (``signoff sim signoff/horde.toml droop --corner tt``, schem
      - 871 s
      - 981 s
 
-The rail before the step was 0.99999 V in both. ``hold_loss_mv`` takes its reference 0.5 ns
-after the holder's last sampling edge, when the hold node still lies 11.9 mV (30 mA) and
-9.7 mV (60 mA) below the rail minimum and then rises to its held value; it reads that
-transient, not a loss.
+The rail before the step was 0.99999 V in both. In these runs ``hold_loss_mv`` took its
+reference 0.5 ns after the holder's last track fall, when the comparator's kick already held
+the node 11.9 mV (30 mA) and 9.7 mV (60 mA) below the rail minimum, so the two figures above
+read that kick, not a loss. The deck now takes the reference 0.2 ns after the track fall,
+before the comparator clock.
