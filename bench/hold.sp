@@ -42,12 +42,14 @@ xcref top_ref vss cap_cmim w=36.5u l=36.5u
 xload_higher higher_n higher vdd vss sg13g2_inv_1
 
 * leakage-only nodes at -40 C stall the sparse solver's operating point
-.option rshunt=1e13
+* trtol 100 takes a third of the time; at tt, 85 C, 0.65 V the drift moved from
+* 0.1419 mV (trtol 7) to 0.1404 mV and the swap step from 0.585 to 0.599 mV
+.option rshunt=1e13 trtol=100
 
 .control
 set num_threads=1
 save v(hold_a) v(hold_b) v(sel_a) v(vdd) v(cmp_clk)
-tran 0.1n 2.21u
+tran 2n 2.21u
 
 * holder through the 2 us hold
 let sel_rel = v(sel_a) / v(vdd)
