@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CTRL_PORTS := clk rst_n enable arm trig higher out droop_done ready timeout \
 	code7 code6 code5 code4 code3 code2 code1 code0 cap_en sar sample
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -8,20 +9,31 @@ STEP ?= 0.03
 export TMPDIR := /tmp
 export PDK := ihp-sg13g2
 
-.PHONY: build capture test unit ctrl-edges signoff lock \
+.PHONY: build capture views test unit ctrl-edges signoff lock \
 	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean
 
-build: build/horde_ctrl.spice
+build: build/horde_ctrl.spice build/horde_ctrl_gates.vvp
 
-build/horde_ctrl.json: rtl/horde_ctrl.sv rtl/synth.tcl
+build/horde_ctrl.json build/horde_ctrl_func.v &: rtl/horde_ctrl.sv rtl/synth.tcl
 	@mkdir -p build
-	yosys -q -l build/synth.log -c rtl/synth.tcl -- $@
+	yosys -q -l build/synth.log -c rtl/synth.tcl -- build/horde_ctrl.json build/horde_ctrl_func.v
 
-build/horde_ctrl.spice: build/horde_ctrl.json scripts/gates_to_spice.py
-	python3 scripts/gates_to_spice.py $< $(STDCELL_SPICE) $@ --top horde_ctrl --ports "$(CTRL_PORTS)"
+# $$ROOT is left for signoff, which puts the project's root in its place
+build/horde_ctrl.spice build/horde_ctrl_gates.v &: build/horde_ctrl.json build/horde_ctrl_func.v \
+		scripts/ctrl_views.py scripts/gates_to_spice.py scripts/liberty.py
+	python3 scripts/ctrl_views.py build/horde_ctrl.json $(STDCELL_SPICE) $(STDCELL_TYP) build/horde_ctrl_func.v \
+		build/horde_ctrl.spice build/horde_ctrl_gates.v --top horde_ctrl --ports "$(CTRL_PORTS)" \
+		--vvp '$$ROOT/build/horde_ctrl_gates.vvp'
+
+build/horde_ctrl_gates.vvp: build/horde_ctrl_gates.v
+	iverilog -g2012 -s horde_ctrl_cosim -o $@ $<
 
 capture: build
 	signoff sim signoff/horde.toml droop --corner $(CORNER) --at istep=$(STEP)
+
+# the 60 mA droop with each controller view at one corner; logic_gates=1,0 runs both
+views: build
+	signoff sim signoff/horde.toml droop --corner $(CORNER) --at istep=0.06 --at logic_gates=1,0
 
 unit:
 	python3 -m pytest -q tests

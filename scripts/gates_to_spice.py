@@ -33,11 +33,7 @@ def spice_safe(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def convert(netlist, top, ports, pins, supplies=("VDD", "VSS")):
-    module = netlist["modules"].get(top)
-    if module is None:
-        raise ValueError(f"module {top} not in the netlist")
-
+def bit_names(module):
     names = {}
     for name, net in module["netnames"].items():
         if net.get("hide_name"):
@@ -53,18 +49,34 @@ def convert(netlist, top, ports, pins, supplies=("VDD", "VSS")):
         for index, bit in enumerate(bits):
             label = spice_safe(name) + (str(index) if len(bits) > 1 else "")
             names[bit] = label
+    return names
 
-    port_names = []
+
+def port_bits(module, ports):
+    """Each SPICE port name with its port, bit index and direction; the names must be the caller's."""
+    found = {}
     for name, port in module["ports"].items():
         bits = port["bits"]
         for index in reversed(range(len(bits))):
-            port_names.append(spice_safe(name) + (str(index) if len(bits) > 1 else ""))
-    if sorted(port_names) != sorted(ports):
-        missing = sorted(set(ports) - set(port_names))
-        extra = sorted(set(port_names) - set(ports))
+            label = spice_safe(name) + (str(index) if len(bits) > 1 else "")
+            found[label] = (name, index, bits[index], port["direction"])
+    if sorted(found) != sorted(ports):
+        missing = sorted(set(ports) - set(found))
+        extra = sorted(set(found) - set(ports))
         raise ValueError(f"port list differs: missing {missing}, extra {extra}")
+    return {label: found[label] for label in ports}
 
-    lines = [f".subckt {top} {' '.join(ports)} vdd vss"]
+
+def module_of(netlist, top):
+    module = netlist["modules"].get(top)
+    if module is None:
+        raise ValueError(f"module {top} not in the netlist")
+    return module
+
+
+def instances(module, pins, supplies=("VDD", "VSS")):
+    names = bit_names(module)
+    lines = []
     for index, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in pins:
@@ -86,6 +98,14 @@ def convert(netlist, top, ports, pins, supplies=("VDD", "VSS")):
                     raise ValueError(f"cell {name} ({kind}) has input {pin} unconnected")
                 nodes.append(net_name(bits[0], names))
         lines.append(f"x{index} {' '.join(nodes)} {kind}")
+    return lines
+
+
+def convert(netlist, top, ports, pins, supplies=("VDD", "VSS")):
+    module = module_of(netlist, top)
+    port_bits(module, ports)
+    lines = [f".subckt {top} {' '.join(ports)} vdd vss"]
+    lines += instances(module, pins, supplies)
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 

@@ -63,3 +63,17 @@ def test_garbled_json_fails(tmp_path):
     )
     assert result.returncode == 1
     assert "gates_to_spice" in result.stderr
+
+
+def test_port_bits_follow_the_callers_order():
+    module = load()["modules"]["pair"]
+    bits = gates_to_spice.port_bits(module, ["q0", "a", "q1"])
+    assert list(bits) == ["q0", "a", "q1"]
+    assert bits["q1"] == ("q", 1, 4, "output")
+    assert bits["a"] == ("a", 0, 2, "input")
+
+
+def test_instances_are_the_subcircuit_body():
+    text = gates_to_spice.convert(load(), "pair", ["a", "q1", "q0"], pins())
+    body = gates_to_spice.instances(load()["modules"]["pair"], pins())
+    assert text.splitlines()[1:-1] == body
