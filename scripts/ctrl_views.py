@@ -21,6 +21,8 @@ from liberty import Library  # noqa: E402
 COSIM_DELAY = 10e-12
 ADC_DELAY = 1e-12
 SLEW_STEPS = 20
+# ngspice's default trtol, which it drops to 1 for the whole circuit once an A device is in it
+XTRTOL = 7
 
 
 def pin_loads(module, library, ports):
@@ -143,7 +145,8 @@ def views(netlist, top, ports, pins, library, vvp, buffer="sg13g2_buf_1", select
     edges, _, _ = buffer_edges(library, buffer)
     wrap, ins, outs = wrapper(module, top, ports, cosim_name or f"{top}_cosim")
     # written 1==name so that signoff's scan for a parameter's use reads the name
-    lines = [f".subckt {top} {' '.join(ports)} vdd vss", f".if (1=={selector})"]
+    lines = ["* the analog blocks keep the step control that they have beside the kit-cell view",
+             f".option xtrtol={XTRTOL}", f".subckt {top} {' '.join(ports)} vdd vss", f".if (1=={selector})"]
     lines += gates_to_spice.instances(module, pins)
     lines.append(".else")
     lines += cosim_lines(loads, ins, outs, edges, buffer, vvp, selector)

@@ -100,10 +100,11 @@ def test_wrapper_joins_a_vector_port_top_bit_first():
 def test_spice_holds_both_views():
     text, _, loads, _ = build()
     lines = text.splitlines()
-    assert lines[0] == ".subckt ctl clk d q1 q0 vdd vss"
-    assert lines[1] == ".if (1==logic_gates)"
+    assert ".option xtrtol=7" in lines[:lines.index(".subckt ctl clk d q1 q0 vdd vss")]
+    top = lines.index(".subckt ctl clk d q1 q0 vdd vss")
+    assert lines[top + 1] == ".if (1==logic_gates)"
     els, end = lines.index(".else"), lines.index(".endif")
-    kit = lines[2:els]
+    kit = lines[top + 2:els]
     assert "x0 q0 clk d vdd vss t_dff" in kit and len(kit) == 3
     cosim = lines[els + 1:end]
     assert "cpin_clk clk vss 6f" in cosim
