@@ -23,7 +23,7 @@ build/horde_ctrl.spice build/horde_ctrl_gates.v &: build/horde_ctrl.json build/h
 		scripts/ctrl_views.py scripts/gates_to_spice.py scripts/liberty.py
 	python3 scripts/ctrl_views.py build/horde_ctrl.json $(STDCELL_SPICE) $(STDCELL_TYP) build/horde_ctrl_func.v \
 		build/horde_ctrl.spice build/horde_ctrl_gates.v --top horde_ctrl --ports "$(CTRL_PORTS)" \
-		--vvp '$$ROOT/build/horde_ctrl_gates.vvp'
+		--vvp '$$ROOT/build/horde_ctrl_gates.vvp' --reset rst_n
 
 build/horde_ctrl_gates.vvp: build/horde_ctrl_gates.v
 	iverilog -g2012 -s horde_ctrl_cosim -o $@ $<

@@ -4,13 +4,15 @@
 The first view is the netlist as kit standard cells (gates_to_spice). The second runs the
 same netlist in ngspice's d_cosim under Icarus: every input keeps its summed Liberty pin load
 and enters through an adc bridge, every output leaves through a dac bridge with a kit
-buffer's edges into a kit buffer.
+buffer's edges into a kit buffer, or into a kit inverter where the output is high in reset.
 """
 
 import argparse
 import json
 import re
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -76,12 +78,57 @@ def buffer_edges(library, buffer):
     return edges, inputs[0], outputs[0]
 
 
+def one_way(library, pins, cell):
+    """The input and output pin of a one-input cell, in the order of its kit SPICE."""
+    if cell not in pins:
+        raise ValueError(f"the kit has no {cell} in its SPICE")
+    ins = [pin for pin in pins[cell] if pin not in ("VDD", "VSS") and library.direction(cell, pin) == "input"]
+    outs = [pin for pin in pins[cell] if pin not in ("VDD", "VSS") and library.direction(cell, pin) == "output"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise ValueError(f"{cell} is not a cell with one input and one output")
+    return ins[0], outs[0]
+
+
+def reset_probe(gates_text, module, top, ports, reset, active=0):
+    """Each output's value with the reset input held active, from Icarus, under two input patterns."""
+    text, ins, outs = wrapper(module, top, ports, "probe_dut")
+    if reset not in ins:
+        raise ValueError(f"reset {reset} is not an input port")
+    bit = len(ins) - 1 - ins.index(reset)
+    patterns = []
+    for level in (0, 1):
+        value = "".join(str(active) if len(ins) - 1 - index == bit else str(level) for index in range(len(ins)))
+        patterns.append(f"    din = {len(ins)}'b{value}; #1 $display(\"probe %b\", dout);")
+    bench = ["module probe;", f"  reg [{len(ins) - 1}:0] din;", f"  wire [{len(outs) - 1}:0] dout;",
+             "  probe_dut dut (.din(din), .dout(dout));", "  initial begin", *patterns, "    $finish;", "  end", "endmodule"]
+    with tempfile.TemporaryDirectory() as folder:
+        source = Path(folder) / "probe.v"
+        source.write_text(verilog(gates_text, text, top) + "\n".join(bench) + "\n")
+        build = subprocess.run(["iverilog", "-g2012", "-s", "probe", "-o", str(Path(folder) / "probe.vvp"), str(source)],
+                               capture_output=True, text=True)
+        if build.returncode:
+            raise ValueError(f"iverilog failed on the reset probe: {build.stderr.strip()}")
+        run = subprocess.run(["vvp", "-n", str(Path(folder) / "probe.vvp")], capture_output=True, text=True)
+    words = [line.split()[1] for line in run.stdout.splitlines() if line.startswith("probe ")]
+    if run.returncode or len(words) != 2:
+        raise ValueError(f"the reset probe did not run: {run.stdout.strip()} {run.stderr.strip()}")
+    values = {}
+    for index, label in enumerate(outs):
+        seen = {word[index] for word in words}
+        if len(seen) != 1 or seen - {"0", "1"}:
+            raise ValueError(f"output {label} has no fixed value in reset ({'/'.join(sorted(seen))})")
+        values[label] = int(seen.pop())
+    return values
+
+
 def verilog_name(name):
     return name if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) else f"\\{name} "
 
 
-def wrapper(module, top, ports, name):
-    """A module with one input and one output vector; the first port in a list is its top bit."""
+def wrapper(module, top, ports, name, inverted=()):
+    """A module with one input and one output vector; the first port in a list is its top bit.
+
+    The outputs named in inverted leave the vector inverted."""
     bits = gates_to_spice.port_bits(module, ports)
     ins = [label for label, entry in bits.items() if entry[3] == "input"]
     outs = [label for label, entry in bits.items() if entry[3] == "output"]
@@ -89,6 +136,11 @@ def wrapper(module, top, ports, name):
         raise ValueError("inout ports have no place in the co-simulated view")
     place = {label: f"din[{len(ins) - 1 - index}]" for index, label in enumerate(ins)}
     place |= {label: f"dout[{len(outs) - 1 - index}]" for index, label in enumerate(outs)}
+    if unknown := sorted(set(inverted) - set(outs)):
+        raise ValueError(f"cannot invert {unknown}: not outputs")
+    flipped = [label for label in outs if label in inverted]
+    for label in flipped:
+        place[label] = f"{label}_true"
     connections = []
     for port, entry in module["ports"].items():
         labels = {(bit_index): label for label, (owner, bit_index, _, _) in bits.items() if owner == port}
@@ -96,6 +148,8 @@ def wrapper(module, top, ports, name):
         wire = wires[0] if len(wires) == 1 else "{" + ", ".join(wires) + "}"
         connections.append(f"    .{verilog_name(port)}({wire})")
     lines = [f"module {name} (", f"    input [{len(ins) - 1}:0] din,", f"    output [{len(outs) - 1}:0] dout", ");"]
+    lines += [f"  wire {label}_true;" for label in flipped]
+    lines += [f"  assign dout[{len(outs) - 1 - outs.index(label)}] = ~{label}_true;" for label in flipped]
     lines += [f"  {top} gates (", ",\n".join(connections), "  );", "endmodule"]
     return "\n".join(lines) + "\n", ins, outs
 
@@ -116,15 +170,22 @@ def seconds(value):
     return f"{value * 1e12:.4g}p"
 
 
-def cosim_lines(loads, ins, outs, edges, buffer, vvp, selector):
+def cosim_lines(loads, ins, outs, edges, cells, vvp):
+    """cells maps each output to (kit cell, its input pin, its output pin, its SPICE pin list, inverted)."""
+    prefix = {label: "n_" if cells[label][4] else "_" for label in outs}
+    digital = ["q" + prefix[label] + label for label in outs]
+    analog = ["a" + prefix[label] + label for label in outs]
     lines = ["* pin loads of the gate netlist (typical Liberty)"]
     lines += [f"cpin_{label} {label} vss {farads(loads[label])}" for label in ins if loads[label] > 0]
     lines += [
         f"abridge_in [{' '.join(ins)}] [{' '.join('d_' + label for label in ins)}] ctrl_adc",
-        f"agates [{' '.join('d_' + label for label in ins)}] [{' '.join('q_' + label for label in outs)}] ctrl_gates",
-        f"abridge_out [{' '.join('q_' + label for label in outs)}] [{' '.join('a_' + label for label in outs)}] ctrl_dac",
+        f"agates [{' '.join('d_' + label for label in ins)}] [{' '.join(digital)}] ctrl_gates",
+        f"abridge_out [{' '.join(digital)}] [{' '.join(analog)}] ctrl_dac",
     ]
-    lines += [f"xout_{label} {label} a_{label} vdd vss {buffer}" for label in outs]
+    for label, node in zip(outs, analog):
+        cell, pin_in, pin_out, order, _ = cells[label]
+        nodes = {"VDD": "vdd", "VSS": "vss", pin_in: node, pin_out: label}
+        lines.append(f"xout_{label} {' '.join(nodes[pin] for pin in order)} {cell}")
     lines += [
         f".model ctrl_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={seconds(ADC_DELAY)} fall_delay={seconds(ADC_DELAY)})",
         f'.model ctrl_gates d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay={seconds(COSIM_DELAY)})',
@@ -134,22 +195,29 @@ def cosim_lines(loads, ins, outs, edges, buffer, vvp, selector):
     return lines
 
 
-def views(netlist, top, ports, pins, library, vvp, buffer="sg13g2_buf_1", selector="logic_gates", cosim_name=None):
-    """The SPICE text with both views, and the Verilog wrapper text with the names of its inputs and outputs."""
+def views(netlist, top, ports, pins, library, vvp, buffer="sg13g2_buf_1", inverter="sg13g2_inv_1", resets=None,
+          selector="logic_gates", cosim_name=None):
+    """The SPICE text with both views, the Verilog wrapper, the pin loads and the edges.
+
+    d_cosim's outputs are 0 at the operating point, so an output that is high in reset (resets)
+    leaves the model inverted and passes a kit inverter."""
     module = gates_to_spice.module_of(netlist, top)
     gates_to_spice.port_bits(module, ports)
-    if buffer not in pins:
-        raise ValueError(f"the kit has no {buffer} in its SPICE")
     check_outputs(module, library, ports)
     loads = pin_loads(module, library, ports)
     edges, _, _ = buffer_edges(library, buffer)
-    wrap, ins, outs = wrapper(module, top, ports, cosim_name or f"{top}_cosim")
+    high = [label for label, value in (resets or {}).items() if value]
+    wrap, ins, outs = wrapper(module, top, ports, cosim_name or f"{top}_cosim", high)
+    cells = {}
+    for label in outs:
+        cell = inverter if label in high else buffer
+        cells[label] = (cell, *one_way(library, pins, cell), pins[cell], label in high)
     # written 1==name so that signoff's scan for a parameter's use reads the name
     lines = ["* the analog blocks keep the step control that they have beside the kit-cell view",
              f".option xtrtol={XTRTOL}", f".subckt {top} {' '.join(ports)} vdd vss", f".if (1=={selector})"]
     lines += gates_to_spice.instances(module, pins)
     lines.append(".else")
-    lines += cosim_lines(loads, ins, outs, edges, buffer, vvp, selector)
+    lines += cosim_lines(loads, ins, outs, edges, cells, vvp)
     lines += [".endif", f".ends {top}"]
     return "\n".join(lines) + "\n", wrap, loads, edges
 
@@ -166,6 +234,8 @@ def main(argv=None):
     parser.add_argument("--ports", required=True, help="port order, blank-separated")
     parser.add_argument("--vvp", required=True, help="the compiled Verilog as d_cosim reads it")
     parser.add_argument("--buffer", default="sg13g2_buf_1")
+    parser.add_argument("--inverter", default="sg13g2_inv_1")
+    parser.add_argument("--reset", help="active-low reset input; outputs high in reset leave through the inverter")
     parser.add_argument("--selector", default="logic_gates")
     args = parser.parse_args(argv)
 
@@ -174,8 +244,12 @@ def main(argv=None):
     with open(args.gates) as handle:
         gates_text = handle.read()
     library = Library(args.liberty)
-    text, wrap, loads, edges = views(netlist, args.top, args.ports.split(), gates_to_spice.cell_pins(args.cells),
-                                     library, args.vvp, args.buffer, args.selector)
+    ports = args.ports.split()
+    module = gates_to_spice.module_of(netlist, args.top)
+    gates_to_spice.port_bits(module, ports)
+    resets = reset_probe(gates_text, module, args.top, ports, args.reset) if args.reset else None
+    text, wrap, loads, edges = views(netlist, args.top, ports, gates_to_spice.cell_pins(args.cells), library, args.vvp,
+                                     args.buffer, args.inverter, resets, args.selector)
     source = verilog(gates_text, wrap, args.top)
     with open(args.verilog, "w") as handle:
         handle.write(source)
@@ -185,6 +259,8 @@ def main(argv=None):
         handle.write(text)
     summary = ", ".join(f"{label} {farads(value)}" for label, value in loads.items())
     print(f"ctrl_views: pin loads {summary}; edges {seconds(edges['rise'])} rise, {seconds(edges['fall'])} fall")
+    if resets:
+        print("ctrl_views: high in reset, through the inverter: " + (", ".join(label for label, value in resets.items() if value) or "none"))
     return 0
 
 
