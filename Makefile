@@ -6,6 +6,7 @@ CTRL_PORTS := clk rst_n enable arm trig higher out droop_done ready timeout \
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 STEP ?= 0.03
+VIEWS_JOBS ?= 2
 export TMPDIR := /tmp
 export PDK := ihp-sg13g2
 
@@ -33,7 +34,8 @@ capture: build
 
 # the 60 mA droop with each controller view at one corner; logic_gates=1,0 runs both
 views: build
-	signoff sim signoff/horde.toml droop --corner $(CORNER) --at istep=0.06 --at logic_gates=1,0
+	signoff sim signoff/horde.toml droop -j $(VIEWS_JOBS) --out build/signoff/views-$(CORNER) \
+		--corner $(CORNER) --at istep=0.06 --at logic_gates=1,0
 
 unit:
 	python3 -m pytest -q tests
