@@ -148,7 +148,9 @@ Comparing the views
 -------------------
 
 ``make views CORNER=ss_cold`` runs the 60 mA droop case with ``--at logic_gates=1,0``: one
-run with each view at the corner, without touching the locked file.
+run with each view at the corner, without touching the locked file, two at a time
+(``VIEWS_JOBS``), logs under ``build/signoff/views-CORNER``. ``--at`` puts its value in place
+of the corner's own ``.param``.
 
 Droop bench, schematic, one ngspice thread each, CPU time from ``time`` (user) around
 ``signoff sim``. The kit-cell run at ss_cold was made before the co-simulated view existed
@@ -238,6 +240,41 @@ against 0 V). The conversions then see different hold capacitors and mux paths, 
 value 0.84832 V, 3.7 mV under the 212/213 boundary of 0.852 V, converts to 213 where 0.84868 V
 (3.3 mV under) converts to 212 with kit cells. At ss_cold both operating points start the
 toggle low and both runs hold on A.
+
+60 mA step, ff_hot, ``make views CORNER=ff_hot VIEWS_JOBS=1`` (both runs 17 min 53 s of
+wall time together; figures withheld, droop over 350 mV; ``make`` exits 1 because the rows
+are not measured):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - kit cells
+     - d_cosim
+   * - ``code``
+     - 158
+     - 159
+   * - ``rail_min_v``
+     - 0.64149
+     - 0.63908
+   * - ``held_v`` (half)
+     - 0.63884 (B)
+     - 0.63646 (B)
+   * - done delay (ns)
+     - 40.14
+     - 39.95
+   * - ``tready`` (ns)
+     - 650.38
+     - 650.31
+   * - ``iavg`` (uA)
+     - 285.7
+     - 226.1
+
+Controller alone, tt, 650 ns of random ``higher``, ``out`` and ``trig`` (changed 5 ns before
+each rising edge), ``arm`` every 800 ns, inputs through kit buffers, outputs unloaded, a
+hand-run deck outside the repository: both views gave the same 21 output edges in the same
+order, the co-simulated ones 0.15 ns earlier on average and 0.30 ns at most. CPU time 6 min
+46 s with kit cells, 8.5 s with ``d_cosim``.
 
 The stored error agrees within 0.1 mV. The rail minimum moves by 1.3 mV between the views at
 ss_cold: the bench DLDO's flag flip-flop sits on the loaded ``clk``, whose edge differs
