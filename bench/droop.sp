@@ -83,16 +83,17 @@ meas tran sel_a find v(xdut.sel_a) at=$&tdone_hold
 meas tran iavg avg i(vdd_h) from=5n to=$&tready
 
 * the DAC samples where sample falls; the holder's last sample is its last track fall before
-* The held value is read 0.2 ns after that fall, past the aperture and before the
-* comparator clock; at 0.5 ns the comparator's kick was already on the node.
+* The held value is read 9 ns after that fall, at the end of its slot, once the
+* comparator's kick has returned; 0.2 to 0.5 ns after the fall the kick is already
+* on the node.
 meas tran tsample when v(xdut.sample)=$&half fall=1 from=$&tdone
 meas tran hold_a_s find v(xdut.hold_a) at=$&tsample
 meas tran hold_b_s find v(xdut.hold_b) at=$&tsample
 meas tran sel_s find v(xdut.sel_a) at=$&tsample
 meas tran tlast_a when v(xdut.track_a)=$&half fall=last from=60n to=$&tsample
 meas tran tlast_b when v(xdut.track_b)=$&half fall=last from=60n to=$&tsample
-let tlast_a_l = tlast_a + 0.2e-9
-let tlast_b_l = tlast_b + 0.2e-9
+let tlast_a_l = tlast_a + 9e-9
+let tlast_b_l = tlast_b + 9e-9
 meas tran hold_a_l find v(xdut.hold_a) at=$&tlast_a_l
 meas tran hold_b_l find v(xdut.hold_b) at=$&tlast_b_l
 

@@ -147,5 +147,5 @@ Whole circuit at tt (``signoff sim signoff/horde.toml droop --corner tt``, schem
 The rail before the step was 0.99999 V in both. In these runs ``hold_loss_mv`` took its
 reference 0.5 ns after the holder's last track fall, when the comparator's kick already held
 the node 11.9 mV (30 mA) and 9.7 mV (60 mA) below the rail minimum, so the two figures above
-read that kick, not a loss. The deck now takes the reference 0.2 ns after the track fall,
-before the comparator clock.
+read that kick, not a loss. The deck now takes the reference 9 ns after the track fall, at the end of the slot,
+once the kick has returned (0.2 ns after the fall, the kick is already on the node).
