@@ -2,6 +2,9 @@ buffer unity-gain dc sweep, headroom, gain and error
 
 vdd vdd 0 {vdd}
 
+* a mismatch sample lost its ac operating point on a singular matrix without a shunt
+.option rshunt=1e13
+
 * fixtures
 vref_src vref_in 0 {vref}
 rref vref_in vref 50
@@ -32,6 +35,9 @@ let error = abs(v(out) - v(in)) * 1000
 let tail_mv = v(xbuf.tail) * 1000
 meas dc headroom min tail_mv from=0.65 to=0.955
 meas dc worst_error max error from=0.65 to=0.955
+let offset_v = v(out) - v(in)
+meas dc offset find offset_v at=0.8
+let offset_mv = offset * 1000
 let pair_in = (v(xbuf.n1) - v(xbuf.tail)) * 1000
 let pair_fb = (v(xbuf.nm) - v(xbuf.tail)) * 1000
 meas dc pair_in_least min pair_in from=0.65 to=0.955
@@ -42,6 +48,7 @@ if pair_fb_least < pair_in_least
 end
 echo "headroom_mv = $&headroom"
 echo "error_mv = $&worst_error"
+echo "offset_mv = $&offset_mv"
 echo "pair_vds_mv = $&pair_vds"
 
 * loop gain at points over the range
