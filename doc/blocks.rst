@@ -93,10 +93,13 @@ buffer
 
 ``.subckt buffer in fb out vbn enable vdd vss``
 
-Two-stage Miller amplifier: NMOS input pair in weak inversion, PMOS mirror, PMOS
+Two-stage Miller amplifier: NMOS input pair of 16/2 um, PMOS mirror, PMOS
 common-source output stage, ``cap_cmim`` Miller capacitor with an ``rppd`` nulling
 resistor. The top connects ``fb`` to ``out`` (unity gain); the loop bench breaks
-it there.
+it there. It follows the holder through capture with unity gain near 20 MHz, so
+that it lags a 60 mA droop by a few mV at its minimum. A buffer that lags far
+behind leaves its input device cut off, and the gate charge that the device takes
+while the output catches up comes off the holder.
 
 ======== ========= ==========================================================
 Port     Direction Description
