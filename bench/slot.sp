@@ -14,17 +14,19 @@ vss vss 0 0
 vclk_src clk_in 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 xclk_buf clk clk_in vdd vss sg13g2_buf_4
 cw_clk clk vss 20f
-vcap_src cap_in 0 pwl(0 0 30.3n 0 30.35n {vdd} 190.3n {vdd} 190.35n 0)
+vcap_src cap_in 0 pwl(0 0 30.3n 0 30.35n {vdd} 250.3n {vdd} 250.35n 0)
 xcap_buf cap_en cap_in vdd vss sg13g2_buf_1
-vsar_src sar_in 0 pwl(0 0 170.3n 0 170.35n {vdd} 270.3n {vdd} 270.35n 0)
+vsar_src sar_in 0 pwl(0 0 230.3n 0 230.35n {vdd} 330.3n {vdd} 330.35n 0)
 xsar_buf sar sar_in vdd vss sg13g2_buf_1
 
 * rail, one level a slot, stepped halfway between edges
-vrail rail_step 0 pwl(0 0.800 35n 0.800 35.1n 0.790 45n 0.790 45.1n 0.795 55n 0.795 55.1n 0.788
-+ 65n 0.788 65.1n 0.786 75n 0.786 75.1n 0.787 85n 0.787 85.1n 0.785 95n 0.785 95.1n 0.760
-+ 105n 0.760 105.1n 0.758 115n 0.758 115.1n 0.759 125n 0.759 125.1n 0.761 135n 0.761
-+ 135.1n 0.757 145n 0.757 145.1n 0.800 155n 0.800 155.1n 0.756 165n 0.756 165.1n 0.770
-+ 175n 0.770 175.1n 0.755 185n 0.755 185.1n 0.754)
+* Slots 1 to 5 step by 1 mV near 1.0 V, where the comparator decides slowest.
+vrail rail_step 0 pwl(0 1.000 35n 1.000 35.1n 0.999 45n 0.999 45.1n 1.000 55n 1.000 55.1n 0.998
++ 65n 0.998 65.1n 0.999 75n 0.999 75.1n 0.997 85n 0.997 85.1n 0.800 95n 0.800 95.1n 0.790
++ 105n 0.790 105.1n 0.795 115n 0.795 115.1n 0.788 125n 0.788 125.1n 0.786 135n 0.786 135.1n 0.787
++ 145n 0.787 145.1n 0.785 155n 0.785 155.1n 0.760 165n 0.760 165.1n 0.758 175n 0.758 175.1n 0.759
++ 185n 0.759 185.1n 0.761 195n 0.761 195.1n 0.757 205n 0.757 205.1n 0.800 215n 0.800 215.1n 0.756
++ 225n 0.756 225.1n 0.770 235n 0.770 235.1n 0.755 245n 0.755 245.1n 0.754)
 
 * rail decoupling and sample_hold with the buffer input as its mux load
 rrail_src rail_step rail 1
@@ -53,12 +55,12 @@ xload_higher load_higher higher vdd vss sg13g2_inv_1
 set num_threads=1
 save v(clk) v(cap_en) v(sar) v(track_a) v(track_b) v(cmp_clk) v(sel_a) v(higher)
 + v(out) v(valid) v(hold_a) v(hold_b) i(vmeas_ct) i(vmeas_cmp)
-tran 0.1n 290n
-meas tran sim_end find v(clk) at=289n
+tran 0.1n 350n
+meas tran sim_end find v(clk) at=349n
 
 * supply current over six clock periods of capture
-meas tran i_ct avg i(vmeas_ct) from=50n to=170n
-meas tran i_cmp avg i(vmeas_cmp) from=50n to=170n
+meas tran i_ct avg i(vmeas_ct) from=110n to=230n
+meas tran i_cmp avg i(vmeas_cmp) from=110n to=230n
 let idd_ua = (i_ct + i_cmp) * 1e6
 
 * capture slots, slot 0 samples one rail level on both branches and is skipped
@@ -71,7 +73,7 @@ let update_max = ran
 let min_diff = ran + 1
 let cases = vector(8) * 0
 let s = 1
-while s <= 13
+while s <= 19
   let t_nom = 30n + 10n * s
   let t_lo = t_nom - 1n
   let t_hi = t_nom + 9.5n
@@ -169,13 +171,13 @@ meas tran idle_ta min v(track_a) from=5n to=30n
 meas tran idle_tb min v(track_b) from=5n to=30n
 meas tran idle_cmp max v(cmp_clk) from=0 to=30n
 meas tran idle_sel find v(sel_a) at=29n
-meas tran sar_ta max v(track_a) from=171n to=270n
-meas tran sar_tb max v(track_b) from=171n to=270n
-meas tran sar_sel_start find v(sel_a) at=172n
-meas tran sar_sel_end find v(sel_a) at=270n
-meas tran end_ta find v(track_a) at=285n
-meas tran end_tb find v(track_b) at=285n
-meas tran end_sel find v(sel_a) at=285n
+meas tran sar_ta max v(track_a) from=231n to=330n
+meas tran sar_tb max v(track_b) from=231n to=330n
+meas tran sar_sel_start find v(sel_a) at=232n
+meas tran sar_sel_end find v(sel_a) at=330n
+meas tran end_ta find v(track_a) at=345n
+meas tran end_tb find v(track_b) at=345n
+meas tran end_sel find v(sel_a) at=345n
 if idle_ta < 0.6 | idle_tb < 0.6 | idle_cmp > 0.6 | idle_sel < 0.6
   let mode_errors = mode_errors + 1
 end
@@ -187,9 +189,9 @@ if end_ta < 0.6 | end_tb < 0.6 | end_sel < 0.6
 end
 let k = 0
 while k < 5
-  let t_fall_pulse = 181.5n + 20n * k
-  let t_rise_quiet = 191.5n + 20n * k
-  let t_read = 184n + 20n * k
+  let t_fall_pulse = 241.5n + 20n * k
+  let t_rise_quiet = 251.5n + 20n * k
+  let t_read = 244n + 20n * k
   meas tran cmp_after_fall find v(cmp_clk) at=$&t_fall_pulse
   meas tran cmp_after_rise find v(cmp_clk) at=$&t_rise_quiet
   meas tran sar_out find v(out) at=$&t_read

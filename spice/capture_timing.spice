@@ -1,13 +1,19 @@
 .subckt capture_timing clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd vss
 
 * delay line
+* The strobe tap follows the comparator's slowest decision, 1 mV at 1.0 V
+* common mode, plus the kept mux and the register setup. The comparator slows
+* more than the chain at ss_cold, so tt sets the margin.
 xdly_1 clk_d1 clk vdd vss sg13g2_dlygate4sd1_1
 xdly_2 clk_d2 clk_d1 vdd vss sg13g2_dlygate4sd3_1
 xdly_3 clk_d3 clk_d2 vdd vss sg13g2_dlygate4sd3_1
 xdly_4 clk_d4 clk_d3 vdd vss sg13g2_dlygate4sd3_1
-xdly_5 clk_strobe clk_d4 vdd vss sg13g2_dlygate4sd3_1
-xdly_6 clk_d6 clk_strobe vdd vss sg13g2_dlygate4sd3_1
-xdly_7 clk_end clk_d6 vdd vss sg13g2_dlygate4sd3_1
+xdly_5 clk_d5 clk_d4 vdd vss sg13g2_dlygate4sd3_1
+xdly_6 clk_d6 clk_d5 vdd vss sg13g2_dlygate4sd3_1
+xdly_7 clk_d7 clk_d6 vdd vss sg13g2_dlygate4sd3_1
+xdly_8 clk_strobe clk_d7 vdd vss sg13g2_dlygate4sd3_1
+xdly_9 clk_d9 clk_strobe vdd vss sg13g2_dlygate4sd3_1
+xdly_10 clk_end clk_d9 vdd vss sg13g2_dlygate4sd3_1
 
 * slot windows
 * the hold window runs from each edge until clk_end follows it, strobe rises at the update
@@ -39,8 +45,11 @@ cw_cmp_clk cmp_clk vss 20f
 * gating the register clock with it makes no extra edge.
 xstrobe_gate reg_clk strobe cap_only vdd vss sg13g2_and2_1
 xsel_next sel_next sel_b out valid vdd vss sg13g2_mux2_1
-xswap swap out sel_b vdd vss sg13g2_xor2_1
-xkept kept valid swap vdd vss sg13g2_nand2_1
+* kept is out xnor sel_b while valid, written as a mux on out, so that it
+* settles with sel_next; through an xor2 it missed the strobe setup by 0.1 ns
+xkeep_b keep_b valid sel_b vdd vss sg13g2_nand2_1
+xkeep_a keep_a valid sel_a_int vdd vss sg13g2_nand2_1
+xkept kept keep_b keep_a out vdd vss sg13g2_mux2_1
 xsel_reg sel_b sel_a_int reg_clk sel_next active vdd vss sg13g2_dfrbp_1
 xhigher_reg higher higher_n reg_clk kept active vdd vss sg13g2_dfrbp_1
 xsel_buf sel_a sel_a_int vdd vss sg13g2_buf_2
