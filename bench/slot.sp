@@ -20,9 +20,10 @@ vsar_src sar_in 0 pwl(0 0 230.3n 0 230.35n {vdd} 330.3n {vdd} 330.35n 0)
 xsar_buf sar sar_in vdd vss sg13g2_buf_1
 
 * rail, one level a slot, stepped halfway between edges
-* Slots 1 to 5 step by 1 mV near 1.0 V, where the comparator decides slowest.
-vrail rail_step 0 pwl(0 1.000 35n 1.000 35.1n 0.999 45n 0.999 45.1n 1.000 55n 1.000 55.1n 0.998
-+ 65n 0.998 65.1n 0.999 75n 0.999 75.1n 0.997 85n 0.997 85.1n 0.800 95n 0.800 95.1n 0.790
+* Slots 1 to 5 step by 2 mV near 0.95 V, where the comparator decides slowest
+* within the converted range; hold nodes then differ by 1 mV or more.
+vrail rail_step 0 pwl(0 0.950 35n 0.950 35.1n 0.948 45n 0.948 45.1n 0.950 55n 0.950 55.1n 0.946
++ 65n 0.946 65.1n 0.948 75n 0.948 75.1n 0.944 85n 0.944 85.1n 0.800 95n 0.800 95.1n 0.790
 + 105n 0.790 105.1n 0.795 115n 0.795 115.1n 0.788 125n 0.788 125.1n 0.786 135n 0.786 135.1n 0.787
 + 145n 0.787 145.1n 0.785 155n 0.785 155.1n 0.760 165n 0.760 165.1n 0.758 175n 0.758 175.1n 0.759
 + 185n 0.759 185.1n 0.761 195n 0.761 195.1n 0.757 205n 0.757 205.1n 0.800 215n 0.800 215.1n 0.756
