@@ -14,7 +14,8 @@ vss vss 0 0
 vclk_src clk_in 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
 xclk_buf clk clk_in vdd vss sg13g2_buf_4
 cw_clk clk vss 20f
-vcap_src cap_in 0 pwl(0 0 30.3n 0 30.35n {vdd} 250.3n {vdd} 250.35n 0)
+vcap_src cap_in 0 pwl(0 0 30.3n 0 30.35n {vdd} 250.3n {vdd} 250.35n 0 370.3n 0 370.35n {vdd}
++ 650.3n {vdd} 650.35n 0 690.3n 0 690.35n {vdd} 970.3n {vdd} 970.35n 0)
 xcap_buf cap_en cap_in vdd vss sg13g2_buf_1
 vsar_src sar_in 0 pwl(0 0 230.3n 0 230.35n {vdd} 330.3n {vdd} 330.35n 0)
 xsar_buf sar sar_in vdd vss sg13g2_buf_1
@@ -27,7 +28,26 @@ vrail rail_step 0 pwl(0 0.950 35n 0.950 35.1n 0.948 45n 0.948 45.1n 0.950 55n 0.
 + 105n 0.790 105.1n 0.795 115n 0.795 115.1n 0.788 125n 0.788 125.1n 0.786 135n 0.786 135.1n 0.787
 + 145n 0.787 145.1n 0.785 155n 0.785 155.1n 0.760 165n 0.760 165.1n 0.758 175n 0.758 175.1n 0.759
 + 185n 0.759 185.1n 0.761 195n 0.761 195.1n 0.757 205n 0.757 205.1n 0.800 215n 0.800 215.1n 0.756
-+ 225n 0.756 225.1n 0.770 235n 0.770 235.1n 0.755 245n 0.755 245.1n 0.754)
++ 225n 0.756 225.1n 0.770 235n 0.770 235.1n 0.755 245n 0.755 245.1n 0.754
++ 365n 0.75400 365.1n 0.95000 375n 0.95000 375.1n 0.94500 385n 0.94500 385.1n 0.94560
++ 395n 0.94560 395.1n 0.94555 405n 0.94555 405.1n 0.94550 415n 0.94550 415.1n 0.94545
++ 425n 0.94545 425.1n 0.94540 435n 0.94540 435.1n 0.94535 445n 0.94535 445.1n 0.94530
++ 455n 0.94530 455.1n 0.94525 465n 0.94525 465.1n 0.94520 475n 0.94520 475.1n 0.94515
++ 485n 0.94515 485.1n 0.94510 495n 0.94510 495.1n 0.94505 505n 0.94505 505.1n 0.94500
++ 515n 0.94500 515.1n 0.94495 525n 0.94495 525.1n 0.94490 535n 0.94490 535.1n 0.94485
++ 545n 0.94485 545.1n 0.94480 555n 0.94480 555.1n 0.94475 565n 0.94475 565.1n 0.94470
++ 575n 0.94470 575.1n 0.94465 585n 0.94465 585.1n 0.94460 595n 0.94460 595.1n 0.94455
++ 605n 0.94455 605.1n 0.94450 615n 0.94450 615.1n 0.94445 625n 0.94445 625.1n 0.94440
++ 635n 0.94440 635.1n 0.95000 685n 0.95000 685.1n 0.95000 695n 0.95000 695.1n 0.94500
++ 705n 0.94500 705.1n 0.94000 715n 0.94000 715.1n 0.94060 725n 0.94060 725.1n 0.94055
++ 735n 0.94055 735.1n 0.94050 745n 0.94050 745.1n 0.94045 755n 0.94045 755.1n 0.94040
++ 765n 0.94040 765.1n 0.94035 775n 0.94035 775.1n 0.94030 785n 0.94030 785.1n 0.94025
++ 795n 0.94025 795.1n 0.94020 805n 0.94020 805.1n 0.94015 815n 0.94015 815.1n 0.94010
++ 825n 0.94010 825.1n 0.94005 835n 0.94005 835.1n 0.94000 845n 0.94000 845.1n 0.93995
++ 855n 0.93995 855.1n 0.93990 865n 0.93990 865.1n 0.93985 875n 0.93985 875.1n 0.93980
++ 885n 0.93980 885.1n 0.93975 895n 0.93975 895.1n 0.93970 905n 0.93970 905.1n 0.93965
++ 915n 0.93965 915.1n 0.93960 925n 0.93960 925.1n 0.93955 935n 0.93955 935.1n 0.93950
++ 945n 0.93950 945.1n 0.93945 955n 0.93945 955.1n 0.93940 965n 0.93940 965.1n 0.95000)
 
 * rail decoupling and sample_hold with the buffer input as its mux load
 rrail_src rail_step rail 1
@@ -56,7 +76,7 @@ xload_higher load_higher higher vdd vss sg13g2_inv_1
 set num_threads=1
 save v(clk) v(cap_en) v(sar) v(track_a) v(track_b) v(cmp_clk) v(sel_a) v(higher)
 + v(out) v(valid) v(hold_a) v(hold_b) i(vmeas_ct) i(vmeas_cmp)
-tran 0.1n 350n
+tran 0.1n 980n
 meas tran sim_end find v(clk) at=349n
 
 * supply current over six clock periods of capture
@@ -202,6 +222,48 @@ while k < 5
   let k = k + 1
 end
 
+* decision bias, two captures on a flat holder at 0.945 and 0.940 V
+* The fresh samples step from 0.6 mV above the holder's rail level down to
+* 0.6 mV below it, 0.05 mV a slot, and the first one judged lower sets the
+* flip point. Branch b holds in the first capture and branch a in the second.
+let bias_errors = ran
+let bias_worst = ran
+let capture = 0
+while capture < 2
+  let t_first = 390n + 330n * capture
+  let found = 0
+  let k = 0
+  while k < 25
+    let t_pre = t_first + 10n * k - 0.2n
+    let t_post = t_first + 10n * k + 9.5n
+    meas tran bias_sel_pre find v(sel_a) at=$&t_pre
+    meas tran bias_sel_post find v(sel_a) at=$&t_post
+    if found = 0
+      if abs(bias_sel_post - bias_sel_pre) > 0.6
+        let found = k + 1
+      end
+    end
+    let k = k + 1
+  end
+  meas tran bias_holder find v(sel_a) at=$&t_first
+  let holder_ok = abs((bias_holder gt 0.6) - capture) < 0.5
+  if found < 2 | holder_ok = 0
+    let bias_errors = bias_errors + 1
+  else
+    let flip_mv = 0.6 - 0.05 * (found - 1) + 0.025
+    if abs(flip_mv) > abs(bias_worst)
+      let bias_worst = flip_mv
+    end
+    if capture = 0
+      let flip_b_holds = flip_mv
+    else
+      let flip_a_holds = flip_mv
+    end
+  end
+  let capture = capture + 1
+end
+let decision_bias_mv = 0 - bias_worst
+
 let aperture_rise_ns = aperture_rise * 1e9
 let aperture_fall_ns = aperture_fall * 1e9
 let cmp_ns = cmp_max * 1e9
@@ -216,5 +278,13 @@ echo "slot_cases = $&slot_cases"
 echo "mode_errors = $&mode_errors"
 echo "min_diff_mv = $&min_diff_mv"
 echo "idd_ua = $&idd_ua"
+echo "bias_errors = $&bias_errors"
+if bias_errors = 0
+  let bias_b_holds_mv = 0 - flip_b_holds
+  let bias_a_holds_mv = 0 - flip_a_holds
+  echo "bias_b_holds_mv = $&bias_b_holds_mv"
+  echo "bias_a_holds_mv = $&bias_a_holds_mv"
+  echo "decision_bias_mv = $&decision_bias_mv"
+end
 .endc
 .end

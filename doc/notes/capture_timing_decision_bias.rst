@@ -1,0 +1,45 @@
+Capture timing: decision bias between holder and fresh sample
+=============================================================
+
+Every comparison kicks both hold nodes while the comparator decides, and only
+the holder carries the mux and the buffer input, so a fresh sample equal to
+the holder need not be judged equal. The slot bench measures this as a rail
+difference after its main slots, in two more captures. In each capture one
+branch holds a flat level (0.945 V with branch b holding, 0.940 V with branch
+a), and the fresh samples step from 0.6 mV above that rail level to 0.6 mV
+below it, 0.05 mV a slot, on both edge kinds. The first slot judged lower sets
+the flip point, half a step above its level. ``decision_bias_mv`` is the worse
+of the two, positive when an equal fresh sample is judged higher. A capture
+whose holder is not the intended branch, or that flips in its first slot or
+never, counts in ``bias_errors`` and prints no bias.
+
+========= ================= ================= =================
+Corner    b holds (mV)      a holds (mV)      decision_bias_mv
+========= ================= ================= =================
+tt        +0.425            +0.475            +0.475
+========= ================= ================= =================
+
+Slot bench, tt, schematic, 8.6 CPU minutes. The figure is from the deck
+before its first slots moved from 1.0 V to 0.95 V; the bias captures are the
+same. ss_cold and ff_hot were not run.
+
+The target is 0.1 mV. The hold nodes at the comparator clock show where it
+comes from (tt, branch b holding):
+
+- at equal rail levels the fresh sample sits 0.11 mV above the holder, which
+  has lost 0.07 mV over the 13 slots before
+- the comparator flips between hold-node differences of -0.28 and -0.33 mV
+  (fresh minus holder), and -0.31 and -0.36 mV with branch a holding
+
+The two captures agree within 0.05 mV although the comparator's sides swap,
+so the bias belongs to holder and fresh sample, not to the comparator's
+inputs. The extra load of the holder (about 75 fF of mux, trim and buffer
+input on 3 pF) would make it drop less under the kick and favour the fresh
+sample, the opposite sign; the measured sign points to the fresh node still
+moving when the comparator fires, as its dummy bootstrap turns on after the
+aperture. Both effects need a run that separates them: one with
+``cbuf_in`` removed, and one with the comparator clock delayed by a cell.
+
+Decisions near the flip point take 2.7 to 2.8 ns at tt, at the strobe, so one
+step next to the flip can fall into the no-decision case, which reads as
+higher. The flip point can therefore sit up to 0.05 mV low.
