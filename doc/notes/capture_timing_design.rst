@@ -48,12 +48,12 @@ capture.
 Corner    aperture     aperture     cmp_ns  update_ns  slot   mode   min_diff idd_ua
           rise (ns)    fall (ns)                       errors errors (mV)
 ========= ============ ============ ======= ========== ====== ====== ======== =======
-tt        0.148        0.139        0.474   3.17       0      0      0.768    94.9  
+tt        0.148        0.139        0.474   3.17       0      0      0.768    94.9
 ss_cold   0.192        0.183        0.648   3.80       0      0      0.048    85.6
 ff_hot    0.123        0.114        0.361   2.76       0      0      0.783    107.3
 ========= ============ ============ ======= ========== ====== ====== ======== =======
 
-Of ``idd_ua`` at tt, 55 uA is this block and 0.474 I uA the comparator. The
+Of ``idd_ua`` at tt, 55 uA is this block and 40 uA the comparator. The
 three added delay cells and the holder updates raised this block from 48 uA.
 
 The non-holder's ``track`` rises 3.72 to 3.75 ns after the edge at tt and

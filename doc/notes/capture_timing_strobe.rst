@@ -18,8 +18,9 @@ ss_cold, because ``kept`` went through an ``xor2`` and a ``nand2`` and settled
 a ``mux2`` on ``out`` between two ``nand2`` of ``valid``, as fast as the holder
 register's own input.
 
-Timing at the register after the fix (slot bench, schematic, waveforms of the
-same deck), in ns after the ``clk`` edge:
+Timing at the register after the fix (slot bench while its first slots still
+stepped by 1 mV at 1.0 V, schematic, waveforms of the same deck), in ns after
+the ``clk`` edge:
 
 ========= ================ ============ ============ ============ ============
 Corner    latest ``valid`` register     static term  window end   ``track``
@@ -32,7 +33,10 @@ ss_cold   2.77             3.19, 3.39   3.64, 3.84   3.80, 4.07   4.28, 4.41
 Pairs are rising and falling edges. The latest ``valid`` at tt is a 0.36 mV
 decision at 1.0 V common mode (slot 2). At ss_cold the 1 mV rail steps near
 1.0 V leave 1 to 6 mV between the hold nodes, so the bench does not reach a
-1 mV decision there. The comparator's own bench gives 2.17 ns from its clock
+1 mV decision there. The bench now steps by 2 mV near 0.95 V, inside the
+converted range, and still leaves hold-node differences from 0.05 mV
+(ss_cold) to 0.77 mV (tt) there, so the rail step does not set the decision's
+input at that level either. The comparator's own bench gives 2.17 ns from its clock
 for 1 mV at 1.0 V (2.82 ns from the edge), which with the ``kept`` mux and the
 register setup lands at the rising-edge strobe with almost no margin.
 
