@@ -285,6 +285,118 @@ so the step control alone moves it by 1.9 mV). The code follows the held value i
 with the co-simulated view, which lacks the flip-flop and gate delays. The controller's own
 supply current, 42 uA at ss_cold, is missing from the co-simulated view.
 
+Timestep too small at ss_cold, 10 mA
+------------------------------------
+
+Droop bench, schematic, ``--at istep=0.01 --at dldo_fall=0``, co-simulated view, with the
+comparator of ``cf0ff45`` (before its resizing for offset) and the buffer of ``4d5d25d``
+(12 uA first stage, 0.25 pF Miller capacitor): "TRAN: Timestep too small; time =
+1.41597e-07, timestep = 6.25e-22: cause unrecorded", after 57 s of CPU. With the same
+comparator and the buffer of ``5fa4299`` (16/2 um pair, 0.43 pF), the run finishes.
+
+State at the stop, from a copy of ``run.sp`` stopped at 142 ns with the controller's ports,
+the comparator's internal nodes and the bridges' digital nodes (``eprint``) saved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - state
+   * - controller inputs
+     - ``clk`` 0, ``rst_n`` 1.14, ``enable`` 1.14, ``arm`` 0, ``trig`` 0, ``higher`` 0,
+       ``out`` 1.14 V; none within 0.5 V of the 0.57 V threshold
+   * - bridge events
+     - last input event 140.287 ns (``clk`` falls), 1.3 ns before the stop; last output
+       event 50.35 ns (``cap_en``)
+   * - comparator
+     - capture decision: ``cmp_clk`` high since about 141.0 ns, ``lat_p`` 0.75 and
+       ``lat_n`` 0.35 V splitting, ``clear`` rising through 0.31 V, ``out`` not yet moved;
+       ``hold_a`` 0.9539, ``hold_b`` 0.9584 V
+   * - step
+     - last accepted step 62.8 ps, then cut by 8 down to ``delmin`` (5e-21 s, 1e-11 of
+       ``tmax``): Newton does not converge at any step, so it is no truncation-error stop
+
+Probes on that copy, each run to 142 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - ``.option itl4=60`` (ngspice raises any value under 100 to 100)
+     - same stop
+   * - ``.option convstep=100 convabsstep=100``: XSPICE's limit on the bridges' analog
+       inputs (0.1 V or 25 % a Newton iteration) lifted
+     - same stop, now "trouble with node vref"; a 10 pF node that cannot move in 5e-21 s,
+       so the whole solution is failing to converge, and "cause unrecorded" came from the
+       input limit, which counts a non-convergence without naming a node
+   * - 1 Tohm from ``src_a``, ``src_b``, ``drain_bp``, ``drain_bn`` of the comparator to
+       ``vss``
+     - same stop, same time grid
+   * - ``trtol`` 1 (no ``xtrtol``), ``tmax`` 0.45 ns, or the kit-cell view
+     - runs past 142 ns; each moves the time points
+
+Whole runs with the comparator of ``cf0ff45``, co-simulated view, one thread, CPU time from
+``time`` (user):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, step, buffer
+     - CPU
+     - ``code``
+     - ``code_error_mv``
+     - ``stored_error_mv``
+     - ``done_delay_ns``
+     - ``rail_min_v``
+     - ``held_v``
+   * - ss_cold, 10 mA, ``4d5d25d`` (hand-run copy)
+     - 57 s
+     - stopped at 141.6 ns
+     -
+     -
+     -
+     -
+     -
+   * - ss_cold, 10 mA, ``4d5d25d``, ``trtol`` 1 (hand-run copy)
+     - 5 min 57 s
+     - 237
+     - 2.658
+     - 0.3773
+     - 30.267
+     - 0.94734
+     - 0.94772
+   * - ss_cold, 10 mA, ``5fa4299``
+     - 3 min 1 s
+     - 237
+     - 2.6004
+     - 0.589
+     - 40.312
+     - 0.9474
+     - 0.94681
+   * - ff_hot, 10 mA, ``5fa4299``
+     - 4 min 6 s
+     - 237
+     - 2.455
+     - 1.5645
+     - 40.180
+     - 0.94754
+     - 0.94598
+   * - ss_cold, 30 mA, ``5fa4299``
+     - 3 min 50 s
+     - 211
+     - 3.833
+     - 0.4302
+     - 40.353
+     - 0.84217
+     - 0.84174
+
+The co-simulated view is idle at the stop: no bridge threshold, hysteresis, edge, delay or
+event order is involved, and nothing in ``ctrl_views.py`` changes for it. The stop is a
+Newton failure of the analog circuit during the capture decision of that comparator at
+ss_cold; the view's only part in it is the time grid that it yields. ``.option xtrtol=7``
+stays: the kit-cell view runs on the same ``trtol``.
+
 Failures met
 ------------
 
@@ -306,3 +418,9 @@ Failures met
      - outputs high in reset leave the model inverted through ``sg13g2_inv_1``; the
        operating point then converges by source stepping
      - droop, tt, ``istep=0.03``, ``logic_gates=0``, schematic
+   * - droop stopped at ss_cold, 10 mA: "Timestep too small ... cause unrecorded" at
+       141.6 ns
+     - Newton failure in the capture decision of the comparator of ``cf0ff45`` with the
+       buffer of ``4d5d25d``; the view idle (see above)
+     - none in the view; with the buffer of ``5fa4299`` the run finishes
+     - droop, ss_cold, ``istep=0.01``, ``dldo_fall=0``, schematic
