@@ -336,7 +336,7 @@ Probes on that copy, each run to 142 ns:
    * - ``trtol`` 1 (no ``xtrtol``), ``tmax`` 0.45 ns, or the kit-cell view
      - runs past 142 ns; each moves the time points
 
-Whole runs with the comparator of ``cf0ff45``, co-simulated view, one thread, CPU time from
+Whole runs with the comparator of ``cf0ff45``, co-simulated view unless stated, one thread, CPU time from
 ``time`` (user):
 
 .. list-table::
@@ -366,6 +366,14 @@ Whole runs with the comparator of ``cf0ff45``, co-simulated view, one thread, CP
      - 30.267
      - 0.94734
      - 0.94772
+   * - ss_cold, 10 mA, ``4d5d25d``, kit-cell view (hand-run copy)
+     - 15 min 49 s
+     - 236
+     - 1.4119
+     - 0.3811
+     - 30.675
+     - 0.94741
+     - 0.94779
    * - ss_cold, 10 mA, ``5fa4299``
      - 3 min 1 s
      - 237
