@@ -246,7 +246,7 @@ while capture < 2
     let k = k + 1
   end
   meas tran bias_holder find v(sel_a) at=$&t_first
-  let holder_ok = abs((bias_holder gt 0.6) - capture) < 0.5
+  let holder_ok = abs((bias_holder gt 0.6) - capture) lt 0.5
   if found < 2 | holder_ok = 0
     let bias_errors = bias_errors + 1
   else
