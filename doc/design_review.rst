@@ -46,18 +46,18 @@ come from schematic simulations (no layout exists yet) and name their run.
      - The idle comparator pair's floating source conducts back into the latch.
      - major
      - Series switches, opened by the mode, between each pair's drains and the latch.
-     - Offset bench in both modes with the idle pair at its real gate voltages, 30 samples at tt: sigma 3.77 mV (capture pair, 0.65 V) and 4.01 mV (SAR pair, 0.65 V), decision 0.61 ns after the comparator clock for 1 mV at tt. The 1 mV decision time at ss_cold is not recorded yet.
+     - Offset bench in both modes with the idle pair at its real gate voltages, 30 samples at tt: sigma 2.20 and 2.56 mV (capture pair, 0.65 and 1.0 V), 1.91 and 2.76 mV (SAR pair). Decision for 1 mV at ss_cold: 2.0 to 2.17 ns after the comparator clock (nominal).
    * - R6
      - Length mismatch of L 0.13 um input pairs gives about 3 mV sigma alone.
      - major
      - Comparator and buffer input pairs at L 0.5 um or more.
-     - Comparator pairs are 20/0.5 um, buffer pairs 1/8 um fingers. The offset row at 1.0 V common mode is in the sign-off run; the runs at 0.65 V are given under R5.
+     - Comparator pairs are 20/0.5 um, buffer pairs 16/2 um (buffer offset sigma 1.20 mV over 30 samples at tt, row ``buffer_offset``). The offset row at both common modes is in the sign-off run; figures under R5.
    * - R7
      - A minimum just after a falling-edge sample, counted on rising edges only, raises
        ``droop_done`` up to 60 ns plus clock-to-output after the minimum.
      - major
      - The count runs and ``droop_done`` is registered on both edges.
-     - ``tests/ctrl_edges_tb.sv`` in Icarus: 39.5 ns after a minimum that follows a rising and a falling edge. In the droop bench at tt every minimum fell after a rising edge, because the bench DLDO updates on rising edges, so the falling-edge case is covered in Icarus only.
+     - ``tests/ctrl_edges_tb.sv`` in Icarus: 39.5 ns after a minimum that follows a rising and a falling edge. On transistors: the droop bench at tt, 30 mA, with the bench DLDO updating on falling edges (rows ``code_error_falling_edge`` and ``done_delay_falling_edge``): 40.3 ns after a falling-edge minimum, code error 1.80 mV.
    * - R8
      - Charge sharing between the buffer input and the new holder at a holder swap gave 0.2 to
        7 mV.
@@ -68,14 +68,14 @@ come from schematic simulations (no layout exists yet) and name their run.
      - An NMOS input pair in strong inversion leaves the tail 0.05 V at 0.65 V, ss, -40 C.
      - major
      - Stage 1 at 50 nA per square or less with a weak-inversion tail.
-     - Buffer DC sweep at ss_cold: least tail headroom 245 mV, least gain 67.8 dB, worst error 0.027 mV over 0.65 to 0.955 V.
+     - Buffer DC sweep at ss_cold: least tail headroom 296 mV over 30 mismatch samples (nominal gain 63.5 dB at 0.955 V), and the phase-margin row at 0.65 V (66.3 to 67.4 deg at ss_cold).
    * - R10
      - A pass array fed from the corner's ``vdd`` gives droops outside 45 to 350 mV at the
        extreme corners.
      - blocker
-     - The bench pass array has its own ``vldo`` source; the droop bench withholds its figures
-       outside the range.
-     - Droop bench, 10, 30 and 60 mA: 53.9, 150.4 and 342.9 mV at tt; 24.8, 118.3 and 315.6 mV at ss_cold; 102.9 and 199.9 mV at ff_hot for 10 and 30 mA (clean-clone sign-off run). The 30 mA droops lie inside 45 to 350 mV everywhere, but the bench rail is tuned at tt only, so the 10 and 60 mA windows are missed at the extreme corners (``signoff/pending``).
+     - The bench pass array has its own ``vldo`` source, and its units are servoed to a
+       bench-referenced current (V5); the droop bench withholds its figures outside the range.
+     - Droop bench, 10, 30 and 60 mA: 52.6, 157.8 and 338.9 mV at tt; 52.6, 157.8 and 338.8 mV at ss_cold; 52.5, 157.6 and 338.9 mV at ff_hot. The crossings are not run yet.
    * - R11
      - The plan counted 257 DAC units.
      - minor
@@ -86,7 +86,7 @@ come from schematic simulations (no layout exists yet) and name their run.
      - major
      - The hold bench runs the core alone; whole-circuit runs start from an operating point,
        arm shortly before the step, stop at ``ready`` and save only measured nodes.
-     - The ss_cold run at 60 mA took 17 minutes in the clean-clone sign-off run (eight runs on eight cores), over the 12-minute budget; see ``doc/notes/droop_run_time.rst`` for what was changed.
+     - With the controller co-simulated at ss_cold and ff_hot (V1), the ss_cold run at 60 mA takes about 3 to 4 CPU-minutes; a tt run with the transistor controller takes about 15. The README keeps each bench's runs and time from the clean-clone run.
 
 Second review
 -------------
@@ -130,3 +130,97 @@ A second reading of the plan found four more cases.
        limit runs from ``arm``.
      - ``tests/ctrl_edges_tb.sv``, case "armed while trig high" and the droop that follows
        it: both pass in Icarus.
+
+Review of the first landing
+---------------------------
+
+Read from the netlists and from waveforms of droop runs at tt after the first
+transistor-level landing. Figures are from ``signoff sim`` runs of the schematic,
+each named with its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A droop run took 17 to 25 CPU-minutes and CI 4400 s on 8 cores. The controller is
+       2446 of 3116 transistors, the offset row was 120 runs of a CPU-minute, and the hold
+       deck's 0.1 ns step capped every step.
+     - major
+     - The controller runs in ``d_cosim`` at ss_cold and ff_hot (``logic_gates`` = 0,
+       ``doc/notes/controller_views.rst``); the offset bench is one servo transient; the hold
+       deck's steps follow its edges, with ``trtol`` 100.
+     - Droop at ss_cold, 60 mA: 3 min 18 s of CPU co-simulated against 14 min 50 s with the
+       transistor controller. Hold at tt, 85 C, 0.65 V: 14.5 CPU-minutes before, about
+       5 after. Offset: 6.6 CPU-s a sample. The clean-clone CI time is in the README.
+   * - V2
+     - The holder fell below the rail's minimum after it was taken (60 mA, tt: 2.4 mV), and
+       hold drift failed at tt and ss_cold, because the buffer lagged the droop by 120 to
+       170 mV and its input device took charge from the holder while catching up.
+     - major
+     - The buffer follows the droop: unity gain near 20 MHz, 12 uA first stage
+       (``doc/notes/sample_hold_buffer_charge.rst``).
+     - ``buffer_track`` bench: holder loss -3.92 mV before, -0.065 mV after (tt).
+       ``hold_loss_mv`` in the droop bench, 10/30/60 mA: 0.090, 0.054, 0.013 mV (ss_cold)
+       and 0.029, 0.027, -0.015 mV (ff_hot). Hold drift: see the README.
+   * - V3
+     - Offset sigma 4.01 mV (SAR pair) and 3.77 mV at 0.65 V; the 1.0 V samples stopped on
+       a deck error.
+     - major
+     - Latch, tail and switches sized for offset (``doc/notes/comparator_offset.rst``); the
+       offset bench finds the flip point in one transient.
+     - Offset bench, 30 samples, tt: sigma 2.20 and 2.56 mV (capture pair, 0.65 and 1.0 V),
+       1.91 and 2.76 mV (SAR pair). Decision for 1 mV at ss_cold: 2.0 to 2.17 ns.
+   * - V4
+     - Every transistor-level minimum followed a rising edge, so a falling-edge minimum was
+       never run on transistors.
+     - major
+     - The bench DLDO takes ``dldo_fall`` = 1 to update on falling edges; own rows
+       ``code_error_falling_edge`` and ``done_delay_falling_edge`` at tt, 30 mA.
+     - Droop bench, tt, 30 mA, falling edges: see the README.
+   * - V5
+     - The 10 and 60 mA droops left their windows at ss_cold and ff_hot, so those figures
+       were withheld.
+     - blocker
+     - Pass units servoed to a bench-referenced current, the loop started from its operating
+       point (``doc/notes/bench_dldo_corners.rst``).
+     - Droop bench, 10/30/60 mA: 52.6, 157.8, 338.8 mV (ss_cold) and 52.5, 157.6, 338.9 mV
+       (ff_hot); the rail sits at 1.000 V before the step at every corner.
+   * - V6
+     - At 60 mA, tt, 1.8 mV of the 6.14 mV code error came after the holder.
+     - minor
+     - The droop bench prints ``conversion_error_mv``, the code against the held value at DAC
+       sampling.
+     - Droop bench, 10/30/60 mA: 2.19, 4.20, 1.12 mV (ss_cold) and 3.63, 4.52, 1.63 mV
+       (ff_hot); quantisation alone gives up to 2 mV.
+   * - V7
+     - Rail shapes with a minimum between samples and a fast recovery are never run.
+     - major
+     - A PWL-rail case outside CI, reported against the true minimum and the best sample.
+     - Not built yet (``signoff/pending``).
+   * - V8
+     - The mux charge trims were fitted on the pedestal bench at tt, at nominal matching.
+     - minor
+     - Pedestal over mismatch.
+     - Not built yet (``signoff/pending``).
+   * - V9
+     - The rows at ss_cold and ff_hot are judged with the controller in Icarus.
+     - major
+     - The 60 mA case run with both views at each corner outside CI (``make views``).
+     - Before the comparator, buffer and bench DLDO of this landing: codes 166 and 167 at
+       ss_cold, 159 and 158 at ff_hot (transistor and co-simulated controller), done delay
+       within 0.4 ns. Not rerun on the present circuit yet.
+   * - V10
+     - The comparator's kick differs between the holder, which carries the mux and the buffer
+       input, and the fresh sample, so a decision at equal rail levels is biased.
+     - major
+     - Measured in the slot bench (``decision_bias_mv``,
+       ``doc/notes/capture_timing_decision_bias.rst``).
+     - Slot bench: +0.475 mV (tt) and +0.325 mV (ss_cold) against the 0.1 mV aim; at ff_hot
+       the flip lies outside the 0.6 mV scan. Cause not yet separated; listed in
+       ``signoff/pending``.

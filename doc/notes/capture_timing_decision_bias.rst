@@ -17,11 +17,13 @@ never, counts in ``bias_errors`` and prints no bias.
 Corner    b holds (mV)      a holds (mV)      decision_bias_mv
 ========= ================= ================= =================
 tt        +0.425            +0.475            +0.475
+ss_cold   +0.325            +0.275            +0.325
+ff_hot    outside the scan  outside the scan  none (bias_errors = 2)
 ========= ================= ================= =================
 
-Slot bench, tt, schematic, 8.6 CPU minutes. The figure is from the deck
-before its first slots moved from 1.0 V to 0.95 V; the bias captures are the
-same. ss_cold and ff_hot were not run.
+Slot bench, ``signoff sim`` at each corner, schematic, about 9 CPU minutes a
+run. At ff_hot neither capture flips inside the scan of 0.6 mV either way, so
+no bias figure is printed there.
 
 The target is 0.1 mV. The hold nodes at the comparator clock show where it
 comes from (tt, branch b holding):

@@ -31,29 +31,42 @@ once it is on, so that it cancels the main switch's charge at every rail level. 
 
 ## Results
 
-Figures from simulations of the schematic (no layout is drawn yet). The whole-circuit
-figures come from the droop bench at tt in a `signoff run` of a clean clone; the block figures
-come from `signoff sim` runs and name their bench and corner.
+Every figure comes from a simulation of the schematic (no layout is drawn yet). At tt every
+whole-circuit run has the controller as kit-cell transistors, so the supply current includes
+it. At ss_cold and ff_hot the controller runs as its mapped gate netlist in `d_cosim` under
+Icarus with every analog block on transistors (`doc/notes/controller_views.rst`), and the supply
+current there leaves the controller out. The figures below come from `signoff sim` runs of the
+benches named, with the blocks of this commit.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+| --- | --- | --- | --- | --- | --- |
+| code error, 10/30/60 mA | 8 mV | 1.44, 0.24, 3.06 | 2.60, 3.84, 0.82 | 2.46, 3.57, 0.86 | droop |
+| stored-droop error, 10/30/60 mA | 3 mV | 0.10, 0.70, 0.59 | 0.35, 0.40, 0.32 | 1.24, 0.99, 0.78 | droop |
+| droop_done after the minimum, 10/30/60 mA | 0 to 60 ns | 30.5, 40.5, 40.4 | 30.3, 40.4, 40.3 | 40.2, 40.2, 40.2 | droop |
+| supply current, 10/30/60 mA | 430 uA | 271, 270, 269 | | | droop |
+| code error, 30 mA, falling-edge minimum | 8 mV | 1.80 | | | droop, `dldo_fall` = 1 |
+| droop_done, falling-edge minimum | 0 to 60 ns | 40.3 | | | droop, `dldo_fall` = 1 |
+| hold drift, 2 us at 85 C, 0.65/0.955 V held | 1 mV | 0.097, 0.090 | 0.059, 0.035 | 0.338, 0.403 | hold |
+| hold drift at 1.14 V, 85 C, 0.65/0.955 V | 1 mV | | | 0.302, 0.351 | hold |
+| comparator offset sigma, 30 samples | 4 mV | 1.91 to 2.76 | | | offset |
+| buffer offset sigma, 30 samples | 1.5 mV | 1.20 | | | buffer_dc |
+| buffer phase margin | 55 deg | 64.3, 64.4 | 66.3, 67.4 | 61.4, 61.8 | buffer_loop |
+| bias start-up | 5 us | 1.83 to 2.08 over the three corners | | | startup |
+
+The offset sigma spans both modes and both common modes (capture pair 2.20 and 2.56 mV, SAR
+pair 1.91 and 2.76 mV at 0.65 and 1.0 V). The 125 C stretch row of the hold drift is printed by
+the sign-off run.
+
+Own figures of the droop bench, 10/30/60 mA:
+
+| Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| code error, whole circuit | 8 mV | 0.97, 0.60, 6.14 mV at 10, 30, 60 mA | droop, tt |
-| stored-droop error | 3 mV | 1.39, 1.92, 2.38 mV | droop, tt |
-| droop_done after the true minimum | 0 to 60 ns | 40.2, 40.3, 40.0 ns | droop, tt |
-| average supply current | 430 uA | 222, 221, 220 uA | droop, tt |
-| code error at 30 mA, other corners | 8 mV | 0.28 mV (ss_cold), 0.37 mV (ff_hot) | droop |
-| bench droop | 45-60, 45-350, 330-350 mV | 53.9, 150.3, 344.8 mV (tt); 24.8, 118.3, 315.6 mV (ss_cold) | droop |
-| comparator offset sigma | 4 mV | 3.8 to 4.0 mV (30 samples) | offset, tt |
-| hold drift, 2 us at 85 C | 1 mV | 1.02 mV at 0.65 V, 0.08 mV at 0.955 V (tt); 0.82 and 0.34 mV (ff_hot) | hold |
-| buffer phase margin | 55 deg | 71.8 to 74.5 deg | buffer_loop, all three corners |
-| bias start-up | 5 us | 1.28, 1.47, 1.31 us | startup, tt, ss_cold, ff_hot |
-| pedestal | 0.5 mV budget | -0.05 to -0.15 mV over 0.65 to 0.955 V | pedestal, all three corners |
+| bench droop (mV) | 52.6, 157.8, 338.9 | 52.6, 157.8, 338.8 | 52.5, 157.6, 338.9 |
+| conversion error, code against the held value (mV) | -1.42, 0.41, -2.49 | 2.19, 4.20, 1.12 | 3.63, 4.52, 1.63 |
+| hold loss until the DAC samples (mV) | 0.068, 0.042, 0.005 | 0.090, 0.054, 0.013 | 0.029, 0.027, -0.015 |
 
-Rows that are not met, and parts not built yet, stand in `signoff/pending`. A droop run takes
-about 17 minutes at tt and ss_cold with eight runs sharing eight cores
-(`doc/notes/droop_run_time.rst`). The whole `.ci/run` took 4400 s on 8 cores in a clean clone
-with an empty HOME (verdict SIGNOFF OPEN), over the 30-minute aim; the offset bench's 120
-mismatch runs and the 9 droop runs take most of it.
+Rows that are not met, and parts not built yet, stand in `signoff/pending`, which `.ci/run`
+prints.
 
 ## Use
 
@@ -61,6 +74,9 @@ Capture a droop at the typical corner and print the code beside the rail's true 
 (`STEP` is the load step in A, `CORNER` one of tt, ss_cold, ff_hot):
 
     make capture STEP=0.03
+
+Outside CI, `make views CORNER=ss_cold` runs the 60 mA case with both controller views, and
+`make rail` runs the bench DLDO alone at every corner and step (a tuning bench).
 
 Build everything from source and run every test and the sign-off:
 
@@ -82,8 +98,8 @@ kit under `PDK_ROOT`.
 | --- | --- |
 | `spice/` | one subcircuit a file, the top `horde.spice` |
 | `rtl/` | the controller and its synthesis script |
-| `bench/` | ngspice decks, the bench DLDO |
+| `bench/` | ngspice decks, the bench DLDO and its tuning deck |
 | `signoff/` | the configuration, the copy of the locked limits, the pending list |
 | `doc/` | the reference manual: blocks, design review, design-failure notes |
-| `scripts/` | the gate-netlist writer |
-| `tests/` | unit tests, the controller's edge sequences, test inputs |
+| `scripts/` | the gate-netlist writer, the controller views, the DAC netlist writer |
+| `tests/` | unit tests, the controller's edge sequences, test inputs, planted faults |
