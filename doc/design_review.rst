@@ -34,7 +34,7 @@ come from schematic simulations (no layout exists yet) and name their run.
        by up to 5.5 mV in 2 us; the ff_hot corner at 1.26 V hides it.
      - major
      - PMOS of 4 squares or fewer at L 0.5 um or more, 3 pF hold capacitor.
-     - Hold bench at ff_hot (1.26 V, 85 C): 0.82 mV at 0.65 V and 0.34 mV at 0.955 V. The 1.14 V case is the row hold_drift_low_supply. The 125 C crossing run is not done yet.
+     - Hold bench at ff_hot (1.26 V, 85 C): 0.338 mV at 0.65 V and 0.403 mV at 0.955 V. The 1.14 V case is the row hold_drift_low_supply: 0.302 and 0.351 mV. The 125 C stretch row is in the sign-off run; the 125 C, 1.14 V crossing is in ``doc/crossings.rst``.
    * - R4
      - SAR kickback on the floating top plate against a stiff ``vref`` input gives a fixed
        code offset of 1 to 2 LSB.
@@ -63,7 +63,7 @@ come from schematic simulations (no layout exists yet) and name their run.
        7 mV.
      - major
      - Mux time constant 1 ns or less, buffer input 3 % of the hold capacitor or less.
-     - Hold bench holder swap: +0.83 and -0.23 mV at 0.65 and 0.955 V (tt), +0.77 and -0.63 mV (ff_hot).
+     - Hold bench holder swap (``swap_mv``): +0.78 and -0.18 mV at 0.65 and 0.955 V (tt), +0.76 and +0.02 mV (ss_cold), +0.78 and -0.39 mV (ff_hot).
    * - R9
      - An NMOS input pair in strong inversion leaves the tail 0.05 V at 0.65 V, ss, -40 C.
      - major
