@@ -13,3 +13,9 @@ ss_cold run at 60 mA did not finish within 30 minutes because its operating poin
 (NaN on every node); with ``rshunt`` set it took 17 minutes in the clean-clone sign-off run,
 with eight runs sharing the eight cores, and every tt run took 17 minutes there too. That is
 over the 12-minute budget of the plan.
+
+At ss_cold and ff_hot the controller now runs as its gate netlist in ``d_cosim``
+(``doc/notes/controller_views.rst``), and a droop run there takes 3 to 4 CPU-minutes
+(ss_cold, 60 mA: 3 min 18 s against 14 min 50 s with the kit-cell controller). At tt the
+kit-cell controller stays, and a run took 15 to 20 minutes with six to eight runs sharing the
+eight cores.
