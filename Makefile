@@ -27,7 +27,8 @@ endef
 export RAIL_HEADER
 
 .PHONY: build capture views test unit ctrl-edges signoff lock rail \
-	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean
+	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean \
+	crossings $(CROSSING_RUNS)
 
 build: build/horde_ctrl.spice build/horde_ctrl_gates.vvp
 
@@ -86,6 +87,28 @@ rail:
 		(cd $$dir && ngspice -b $(CURDIR)/bench/rail.sp > rail.log 2>&1) || exit 1; \
 		grep '^fall' $$dir/rail.log | sed "s/^/$$corner /"; \
 	done
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# A run is one signoff sim of one bench at one crossing, three at once; -k lets every run finish
+# before a failed one fails the target. The hold bench runs at ff_125 with the supply at 1.14 V.
+CROSSINGS := ss_cold_bcs ff_hot_low_wcs ff_125
+CROSSING_BENCHES := slot code_edge startup buffer_dc offset pedestal buffer_loop
+CROSSING_RUNS := crossing.ff_125.hold \
+	$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),crossing.$(corner).$(bench)))
+CROSSING_AT_hold := --at vdd=1.14 --at vheld=0.65,0.955
+CROSSING_AT_offset := --at sar=0,1 --at vcm=0.65,1.0
+CROSSING_AT_pedestal := --at vin=0.65,0.955
+CROSSING_AT_buffer_loop := --at vin=0.65,0.955
+
+crossings: build
+	@$(MAKE) --no-print-directory -k -j3 $(CROSSING_RUNS)
+
+$(CROSSING_RUNS):
+	@corner=$(word 2,$(subst ., ,$@)); bench=$(word 3,$(subst ., ,$@)); \
+	mkdir -p build/crossings/$$corner; \
+	signoff sim bench/crossings.toml $$bench -j 1 --corner $$corner $(CROSSING_AT_$(word 3,$(subst ., ,$@))) \
+		--out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1; \
+	status=$$?; sed "s|^|$$corner $$bench: |" build/crossings/$$corner/$$bench.log; exit $$status
 
 clean:
 	rm -rf build
