@@ -27,8 +27,7 @@ endef
 export RAIL_HEADER
 
 .PHONY: build capture views test unit ctrl-edges signoff lock rail \
-	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean \
-	crossings $(CROSSING_RUNS)
+	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean
 
 build: build/horde_ctrl.spice build/horde_ctrl_gates.vvp
 
@@ -99,6 +98,8 @@ CROSSING_AT_hold := --at vdd=1.14 --at vheld=0.65,0.955
 CROSSING_AT_offset := --at sar=0,1 --at vcm=0.65,1.0
 CROSSING_AT_pedestal := --at vin=0.65,0.955
 CROSSING_AT_buffer_loop := --at vin=0.65,0.955
+
+.PHONY: crossings $(CROSSING_RUNS)
 
 crossings: build
 	@$(MAKE) --no-print-directory -k -j3 $(CROSSING_RUNS)
