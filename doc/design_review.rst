@@ -34,7 +34,7 @@ come from schematic simulations (no layout exists yet) and name their run.
        by up to 5.5 mV in 2 us; the ff_hot corner at 1.26 V hides it.
      - major
      - PMOS of 4 squares or fewer at L 0.5 um or more, 3 pF hold capacitor.
-     - Hold bench at ff_hot (1.26 V, 85 C): 0.338 mV at 0.65 V and 0.403 mV at 0.955 V. The 1.14 V case is the row hold_drift_low_supply: 0.302 and 0.351 mV. The 125 C stretch row is in the sign-off run; the 125 C, 1.14 V crossing is in ``doc/crossings.rst``.
+     - Hold bench at ff_hot (1.26 V, 85 C): 0.338 mV at 0.65 V and 0.403 mV at 0.955 V. The 1.14 V case is the row hold_drift_low_supply: 0.302 and 0.351 mV. The 125 C stretch row is in the sign-off run; at ff, 125 C, 1.14 V the crossing run gives 0.844 and 1.029 mV against the 3 mV stretch row (``doc/crossings.rst``).
    * - R4
      - SAR kickback on the floating top plate against a stiff ``vref`` input gives a fixed
        code offset of 1 to 2 LSB.
@@ -75,7 +75,7 @@ come from schematic simulations (no layout exists yet) and name their run.
      - blocker
      - The bench pass array has its own ``vldo`` source, and its units are servoed to a
        bench-referenced current (V5); the droop bench withholds its figures outside the range.
-     - Droop bench, 10, 30 and 60 mA: 52.6, 157.8 and 338.9 mV at tt; 52.6, 157.8 and 338.8 mV at ss_cold; 52.5, 157.6 and 338.9 mV at ff_hot. The crossings are not run yet.
+     - Droop bench, 10, 30 and 60 mA: 52.6, 157.8 and 338.9 mV at tt; 52.6, 157.8 and 338.8 mV at ss_cold; 52.5, 157.6 and 338.9 mV at ff_hot. The droop bench is not run at the crossings yet (``signoff/pending``).
    * - R11
      - The plan counted 257 DAC units.
      - minor
