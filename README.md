@@ -76,7 +76,9 @@ Capture a droop at the typical corner and print the code beside the rail's true 
     make capture STEP=0.03
 
 Outside CI, `make views CORNER=ss_cold` runs the 60 mA case with both controller views, and
-`make rail` runs the bench DLDO alone at every corner and step (a tuning bench).
+`make rail` runs the bench DLDO alone at every corner and step (a tuning bench), and
+`make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges (`doc/crossings.rst`, 84 CPU-minutes).
 
 Build everything from source and run every test and the sign-off:
 
