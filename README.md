@@ -35,8 +35,10 @@ Every figure comes from a simulation of the schematic (no layout is drawn yet). 
 whole-circuit run has the controller as kit-cell transistors, so the supply current includes
 it. At ss_cold and ff_hot the controller runs as its mapped gate netlist in `d_cosim` under
 Icarus with every analog block on transistors (`doc/notes/controller_views.rst`), and the supply
-current there leaves the controller out. The figures below come from `signoff sim` runs of the
-benches named, with the blocks of this commit.
+current there leaves the controller out. The row figures below come from the `signoff run` of
+`.ci/run` in a clean clone of commit a1f0cc1 with an empty HOME; the commits after it change
+only documents, the pending list's own items and the crossings configuration outside CI. The
+droop bench's own figures come from `signoff sim` runs of the same blocks.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -48,14 +50,14 @@ benches named, with the blocks of this commit.
 | droop_done, falling-edge minimum | 0 to 60 ns | 40.3 | | | droop, `dldo_fall` = 1 |
 | hold drift, 2 us at 85 C, 0.65/0.955 V held | 1 mV | 0.097, 0.090 | 0.059, 0.035 | 0.338, 0.403 | hold |
 | hold drift at 1.14 V, 85 C, 0.65/0.955 V | 1 mV | | | 0.302, 0.351 | hold |
+| hold drift, 2 us at 125 C (stretch), 0.65/0.955 V | 3 mV | 0.140, 0.202 | 0.006, 0.016 | 1.101, 1.288 | hold |
 | comparator offset sigma, 30 samples | 4 mV | 1.91 to 2.76 | | | offset |
 | buffer offset sigma, 30 samples | 1.5 mV | 1.20 | | | buffer_dc |
 | buffer phase margin | 55 deg | 64.3, 64.4 | 66.3, 67.4 | 61.4, 61.8 | buffer_loop |
 | bias start-up | 5 us | 1.83 to 2.08 over the three corners | | | startup |
 
 The offset sigma spans both modes and both common modes (capture pair 2.20 and 2.56 mV, SAR
-pair 1.91 and 2.76 mV at 0.65 and 1.0 V). The 125 C stretch row of the hold drift is printed by
-the sign-off run.
+pair 1.91 and 2.76 mV at 0.65 and 1.0 V).
 
 Own figures of the droop bench, 10/30/60 mA:
 
@@ -67,6 +69,25 @@ Own figures of the droop bench, 10/30/60 mA:
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which `.ci/run`
 prints.
+
+### CI time
+
+The clean-clone `.ci/run` exited 0 with the verdict SIGNOFF OPEN (every failure is a part not
+built yet, on the pending list) in 2773 s on 8 cores, with 231 CPU-minutes of user time. That is
+within the 240 core-minutes that CI may take on 8 cores but over the 150 aimed at, so a 2-core
+machine would need about 116 minutes, too close to CI's 120 (listed as `ci_time` in
+`signoff/pending`). The runs of each bench, with their wall time from the run folders (other
+runs shared the cores, so each is somewhat above its CPU time):
+
+| Bench | Runs | Minutes, all runs | Longest run |
+| --- | --- | --- | --- |
+| droop, tt, kit-cell controller | 4 | 93.2 | 25.9 |
+| droop, ss_cold and ff_hot, co-simulated controller | 6 | 56.8 | 10.4 |
+| hold | 14 | 102.1 | 8.6 |
+| offset (30 samples in each of four cases) | 120 | 13.1 | 0.1 |
+| buffer_dc (30 samples) | 30 | 3.1 | 0.1 |
+| startup | 3 | 0.5 | 0.2 |
+| buffer_loop, and the planted fault | 6 + 6 | 0.1 | 0.0 |
 
 ## Use
 
