@@ -215,16 +215,14 @@ sample whose offset lies outside the servo's span prints
 ``servo_range_exceeded`` and no offset. One sample takes 6.6 CPU-seconds
 (120 samples in 787 s at tt).
 
-Open: capture slot timing
--------------------------
+Capture slot timing
+-------------------
 
-With this comparator the capture slot bench fails: ``slot_errors`` is 30 and
-``slot_cases`` 2 at tt and at ss_cold (``mode_errors`` 0, ``update_ns`` 0),
-where the old comparator gave 0 errors and an update 2.08 ns after the edge
-(slot bench, tt, schematic). The holder register in capture_timing samples
-``valid`` on a strobe from its delay line, about 1.5 ns after the comparator
-clock at tt, and the comparator's ``valid`` now rises 1.7 to 1.8 ns after it.
-The 2.5 ns decision limit at ss_cold is met, but the strobe follows gate
-delays and the resistive tail does not, so the comparator must decide within
-the strobe at every corner, which the 1.75/1 um tail misses. The tail and the
-strobe have to be set together before this comparator can be used.
+With this comparator the capture slot bench first failed: ``slot_errors`` was
+30 and ``slot_cases`` 2 at tt and at ss_cold (``mode_errors`` 0), where the old
+comparator gave 0 errors and an update 2.08 ns after the edge (slot bench, tt,
+schematic). The holder register in capture_timing sampled ``valid`` on a strobe
+about 1.5 ns after the comparator clock at tt, and the comparator's ``valid``
+now rises 1.7 to 1.8 ns after it. The strobe was moved later in the delay line
+(``doc/notes/capture_timing_strobe.rst``), and the slot bench now gives
+``slot_errors`` 0 and ``slot_cases`` 8 at tt, ss_cold and ff_hot.
