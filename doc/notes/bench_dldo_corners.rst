@@ -105,7 +105,8 @@ edge:
 Every rising-edge case has its minimum after a rising edge, every falling-edge case after a
 falling edge. Each corner's six runs take about 30 s of CPU.
 
-Whole circuit at tt (``signoff sim signoff/horde.toml droop --corner tt``, schematic):
+Whole circuit at tt (``signoff sim signoff/horde.toml droop --corner tt``, schematic), with the
+buffer and comparator of the first landing; the README gives the figures of the present blocks:
 
 .. list-table::
    :header-rows: 1
