@@ -7,6 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 STEP ?= 0.03
 VIEWS_JOBS ?= 2
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 export TMPDIR := /tmp
 export PDK := ihp-sg13g2
 export PDK_ROOT
@@ -26,7 +28,7 @@ print(f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 endef
 export RAIL_HEADER
 
-.PHONY: build capture views test unit ctrl-edges signoff lock rail \
+.PHONY: build layout capture views test unit ctrl-edges signoff lock rail \
 	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean
 
 build: build/horde_ctrl.spice build/horde_ctrl_gates.vvp
@@ -63,10 +65,19 @@ build/ctrl_edges.vvp: rtl/horde_ctrl.sv tests/ctrl_edges_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
+# one Magic Tcl script a block, run in build/layout, writing CELL.gds there
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.log; exit 1; }
+
 lock:
 	signoff lock
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
