@@ -28,7 +28,7 @@ print(f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 endef
 export RAIL_HEADER
 
-.PHONY: build layout capture views test unit ctrl-edges signoff lock rail \
+.PHONY: build layout png capture views test unit ctrl-edges signoff lock rail \
 	droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge clean
 
 build: build/horde_ctrl.spice build/horde_ctrl_gates.vvp
@@ -73,6 +73,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.log; exit 1; }
+
+# doc/CELL_layout.png from each layout, committed
+png: layout
+	@for gds in $(LAYOUTS); do \
+		cell=$$(basename $$gds .gds); \
+		$${PYTHON_EXE:-python3} layout/png.py $$gds doc/$${cell}_layout.png 800 || exit 1; \
+	done
 
 lock:
 	signoff lock
