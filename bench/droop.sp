@@ -28,6 +28,10 @@ xldo rail clk clk_s trig vldo vbench 0 bench_dldo fall={dldo_fall}
 crail rail 0 10n
 ibase rail 0 5m
 iload rail 0 pwl(0 0 60n 0 160n {istep})
+* The accumulator integrates exactly at DC, which leaves it free in the operating
+* point: ngspice fell back to a transient start, which failed at ss_cold with the
+* kit-cell controller. 2.5 is the 5 mA base load on 2 mA units.
+.nodeset v(xldo.nacc)=2.5 v(xldo.nheld)=2.5 v(xldo.es)=0
 
 xdut vdd 0 rail vref clk rst_n enable arm trig droop_done ready timeout
 + code7 code6 code5 code4 code3 code2 code1 code0 horde

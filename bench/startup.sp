@@ -17,6 +17,9 @@ xbuf in out out vbn en vdd_buf 0 buffer
 rload out ain 500
 cload ain 0 2.2p
 
+* all nodes float before the supply ramp, which stalls the operating point at -40 C
+.option rshunt=1e13
+
 .control
 set num_threads=1
 save i(vbias_meas) i(vbuf_meas) v(en) v(vbn) v(out)
