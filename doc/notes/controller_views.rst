@@ -152,6 +152,53 @@ run with each view at the corner, without touching the locked file, two at a tim
 (``VIEWS_JOBS``), logs under ``build/signoff/views-CORNER``. ``--at`` puts its value in place
 of the corner's own ``.param``.
 
+Present circuit, 60 mA step, ``make views`` at each corner (``VIEWS_JOBS=2``, ss_cold and
+ff_hot at once, then tt), droop bench on the schematic, after the bench DLDO's ``.nodeset``
+(``doc/notes/operating_point_fallback.rst``). Run time is wall time from the run folders,
+four runs sharing eight cores with other work, so somewhat above CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``code``, kit cells / d_cosim
+     - ``code_error_mv``
+     - ``stored_error_mv``
+     - ``done_delay_ns``
+     - ``idd_avg_ua``
+     - minutes
+   * - tt
+     - 164 / 164
+     - 3.06 / 3.04
+     - 0.51 / 0.47
+     - 40.44 / 40.19
+     - 268.7 / 220.8
+     - 20.7 / 5.8
+   * - ss_cold
+     - 165 / 165
+     - 0.75 / 0.78
+     - 0.29 / 0.30
+     - 40.65 / 40.27
+     - 208.3 / 166.1
+     - 22.4 / 5.1
+   * - ff_hot
+     - 164 / 165
+     - 3.14 / 0.86
+     - 0.80 / 0.83
+     - 40.32 / 40.15
+     - 351.4 / 290.9
+     - 21.6 / 5.0
+
+The stored error agrees within 0.04 mV at every corner and ``droop_done`` within 0.4 ns
+(the co-simulated view lacks the gate delays). The codes agree at tt and ss_cold; at ff_hot
+they differ by one: ``conversion_error_mv`` is -2.36 mV with kit cells and +1.68 mV
+co-simulated with the held value equal within 0.04 mV, so the conversion, not the capture,
+moves. The co-simulated view draws no controller current (42 to 61 uA here). The tt
+co-simulated run still reached its operating point by the transient fallback; CI runs tt with
+kit cells only.
+
+Earlier runs, before the present comparator, buffer and bench DLDO:
+
 Droop bench, schematic, one ngspice thread each, CPU time from ``time`` (user) around
 ``signoff sim``. The kit-cell run at ss_cold was made before the co-simulated view existed
 (same gate netlist, same bench). The 60 mA figures are withheld at ss_cold (droop under 330
