@@ -72,8 +72,4 @@ xout_buf out out_int vdd vss sg13g2_buf_2
 xvalid_inv decided undecided vdd vss sg13g2_inv_1
 xvalid_dly valid_int decided vdd vss sg13g2_buf_1
 xvalid_buf valid valid_int vdd vss sg13g2_buf_2
-
-* wire loads
-cw_out out vss 15f
-cw_valid valid vss 10f
 .ends
