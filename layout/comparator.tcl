@@ -188,15 +188,23 @@ proc label_at {name layer x y} {
 # rows and channels
 set yin {0.4 1.0 1.6 2.2}
 set ye1 2.75
-foreach {net y} {src_a 8.9 src_b 9.5 drain_ap 10.1 drain_an 10.7 drain_bp 11.3 drain_bn 11.9 vss 12.5} { set c1($net) $y }
-set ye2 15.3
-foreach {net y} {tail 15.9 vdd 16.5 sar_n 17.1 sar_p 17.7 cmp_clk 18.3 int_p 18.9 int_n 19.5} { set c2($net) $y }
-set ye3 23.3
-set ye3r 20.3
-foreach {net y} {vdd 23.9 vss 24.5 lat_p 25.1 lat_n 25.7 a 26.3} { set c3($net) $y }
-set ys 27.3
-foreach {net y} {set 31.5 decided 31.5 clear 32.1 valid_int 32.1 out_int 32.7 out_b 33.3} { set c4($net) $y }
-set ytop 33.9
+# each pair's drains between a vss shield and their own source
+foreach {net y} {drain_ap 9.5 src_a 10.1 drain_an 10.7 drain_bp 11.9 src_b 12.5 drain_bn 13.1 vss 13.7} { set c1($net) $y }
+set c1shield {8.9 11.3}
+set dy 1.2
+set ye2 [expr {15.3 + $dy}]
+# one level for both latch sources, a vdd shield between them and the clock
+foreach {net y} {tail 15.9 vdd 16.5 sar_n 17.1 sar_p 17.7 cmp_clk 18.3 int_p 19.5 int_n 19.5} { set c2($net) [expr {$y + $dy}] }
+set c2shield [expr {18.9 + $dy}]
+set ye3 [expr {23.3 + $dy}]
+set ye3r [expr {20.3 + $dy}]
+# the latch nodes between two vss tracks
+foreach {net y} {vdd 23.9 vss 24.5 lat_p 25.1 lat_n 25.7 a 26.9} { set c3($net) [expr {$y + $dy}] }
+set c3shield [expr {26.3 + $dy}]
+set dy [expr {$dy + 0.6}]
+set ys [expr {27.3 + $dy}]
+foreach {net y} {set 31.5 decided 31.5 clear 32.1 valid_int 32.1 out_int 32.7 out_b 33.3} { set c4($net) [expr {$y + $dy}] }
+set ytop [expr {33.9 + $dy}]
 set xrail 18.6
 
 # input pairs, one row, ap an bp bn | bn bp an ap
@@ -218,7 +226,7 @@ foreach side {-1 1} {
         gate $name [dict get $gates $p] [lindex $yin $ti] $cx metal2
     }
     tap tap1_$side p [expr {$side * 11.7}] 3.3 7.6 vss
-    up tap1_$side 0 vss $c1(vss)
+    up tap1_$side 0 vss [lindex $c1shield 0]
 }
 
 # mode, tail and series switches
@@ -229,7 +237,7 @@ up mtail 0 tail $c2(tail)
 down mtail 1 vss $c1(vss)
 gate mtail cmp_clk $c2(cmp_clk) 0
 foreach side {-1 1} {
-    tap tap2_$side p [expr {$side * 1.5}] 13.3 14.8 vss
+    tap tap2_$side p [expr {$side * 1.5}] [expr {13.3 + $dy}] [expr {14.8 + $dy}] vss
     down tap2_$side 0 vss $c1(vss)
 }
 foreach {name sel src side} {mmode_a sar_n src_a -1 mmode_b sar_p src_b 1} {
@@ -275,9 +283,9 @@ reset mrst_an drain_an 13.3 1 1
 reset mrst_sb src_b 14.8 1 1
 reset mrst_in int_n 16.3 1 2
 foreach side {-1 1} {
-    tap tap2n_$side n [expr {$side * 17.4}] 13.3 14.8 vdd
+    tap tap2n_$side n [expr {$side * 17.4}] [expr {13.3 + $dy}] [expr {14.8 + $dy}] vdd
     up tap2n_$side 0 vdd $c2(vdd)
-    rect nwell [expr {$side * 7.5}] 12.3 [expr {$side * 18.0}] 15.6
+    rect nwell [expr {$side * 7.5}] [expr {12.3 + $dy}] [expr {$side * 18.0}] [expr {15.6 + $dy}]
 }
 
 # latch, reset of the latch nodes
@@ -302,11 +310,11 @@ foreach {side lat oth int} {-1 lat_p lat_n int_p 1 lat_n lat_p int_n} {
     up $n $ks vdd $c3(vdd)
     up $n $kd $lat $c3($lat)
     gate $n cmp_clk $c2(cmp_clk) [sx $n $kd]
-    tap tap3n_$side n [expr {$side * 7.0}] 20.0 22.8 vdd
+    tap tap3n_$side n [expr {$side * 7.0}] [expr {20.0 + $dy}] [expr {22.8 + $dy}] vdd
     up tap3n_$side 0 vdd $c3(vdd)
-    rect nwell [expr {$side * 3.6}] 19.5 [expr {$side * 7.6}] 23.6
+    rect nwell [expr {$side * 3.6}] [expr {19.5 + $dy}] [expr {$side * 7.6}] [expr {23.6 + $dy}]
 }
-tap tap3 p 0 20.0 22.8 vss
+tap tap3 p 0 [expr {20.0 + $dy}] [expr {22.8 + $dy}] vss
 up tap3 0 vss $c3(vss)
 
 # sr latch and drivers from kit cells, one row
@@ -358,8 +366,10 @@ trunk out_b $xobx [list $c4(out_b) $c3(a)]
 trunk sar_n [expr {-8.64 + 0.97}] [list $c3(a) $c2(sar_n)]
 
 # supplies: m4 rails at both sides, kit cell rails brought out to them
-trunk vss [expr {-$xrail}] [list $c1(vss) $c3(vss) $ys]
-trunk vdd $xrail [list $c2(vdd) $c3(vdd) [expr {$ys + 3.78}]]
+trunk vss [expr {-$xrail}] [list {*}$c1shield $c1(vss) $c3(vss) $c3shield $ys]
+trunk vdd $xrail [list $c2(vdd) $c2shield $c3(vdd) [expr {$ys + 3.78}]]
+foreach y $c1shield { tconn metal3 vss $y 11.7 }
+tconn metal3 vdd $c2shield -16.3
 rect metal1 [expr {-$xrail - 0.2}] [expr {$ys - 0.22}] -8.64 [expr {$ys + 0.22}] vss
 rect metal1 $xrow_end [expr {$ys + 3.56}] [expr {$xrail + 0.2}] [expr {$ys + 4.0}] vdd
 foreach {net x y} [list vss [expr {-$xrail}] $ys vdd $xrail [expr {$ys + 3.78}]] {
@@ -371,12 +381,22 @@ unset ::track([list metal3 vss $ys])
 unset ::track([list metal3 vdd [expr {$ys + 3.78}]])
 tconn metal3 cmp_clk $c2(cmp_clk) [expr {-$xrail + 0.8}]
 
-# tracks
+# tracks; supplies full width, and the pair and latch nets symmetric about
+# the axis, so that both sides of a pair see the same neighbours
+set even {}
+foreach net {src_a src_b drain_ap drain_an drain_bp drain_bn} { lappend even [list $net $c1($net)] }
+foreach net {tail sar_n sar_p cmp_clk} { lappend even [list $net $c2($net)] }
+foreach net {lat_p lat_n} { lappend even [list $net $c3($net)] }
 foreach key [array names ::track] {
     lassign $key layer net y
     set xs $::track($key)
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
+    if {$net in {vss vdd} && $layer eq "metal3"} {
+        set x1 [expr {-$xrail}]; set x2 $xrail
+    } elseif {[list $net $y] in $even} {
+        set x2 [expr {max(abs($x1), abs($x2))}]; set x1 [expr {-$x2}]
+    }
     hwire $layer $net $y $x1 $x2
 }
 # input tracks run the full pair width
@@ -410,8 +430,8 @@ label_at cmp_clk metal3 [expr {-$xrail + 0.8}] $c2(cmp_clk)
 label_at sar metal2 $xsar $ytop
 label_at out metal2 $xout $ytop
 label_at valid metal2 $xvalid $ytop
-label_at vss metal4 [expr {-$xrail}] 20.0
-label_at vdd metal4 $xrail 20.0
+label_at vss metal4 [expr {-$xrail}] [expr {20.0 + $dy}]
+label_at vdd metal4 $xrail [expr {20.0 + $dy}]
 
 select top cell
 drc on
