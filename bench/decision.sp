@@ -8,7 +8,6 @@ comparator decision time for a 1 mV input, both modes
 * Starting from gmin stepping avoids it.
 .option noopiter
 
-.param vcm=0.65
 .param dv=1m
 
 vdd vdd 0 {vdd}

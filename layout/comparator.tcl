@@ -95,6 +95,13 @@ proc tap {name kind cx y1 y2 net} {
     set ::dev($name) [list [list $cx] [expr {$y1 - 0.05}] [expr {$y2 + 0.05}] 0 s]
 }
 
+# lat_p and lat_n lie on two levels; every stub of either spans both, so
+# each crosses the other's track alike
+proc reach {net ty dir} {
+    if {![info exists ::reach($net)]} { return $ty }
+    return [expr {$dir > 0 ? max($ty, $::reach($net)) : min($ty, $::reach($net))}]
+}
+
 proc sx {name k} { return [lindex $::dev($name) 0 $k] }
 
 # strip k up to an m3 track
@@ -103,7 +110,7 @@ proc up {name k net ty} {
     set x [lindex $xs $k]
     set yv [expr {$y2 - 0.15}]
     via 1 $net $x $yv
-    vwire metal2 $net $x $yv $ty
+    vwire metal2 $net $x $yv [reach $net $ty 1]
     via 2 $net $x $ty
     tconn metal3 $net $ty $x
 }
@@ -119,6 +126,17 @@ proc down {name k net ty} {
     tconn metal3 $net $ty $x
 }
 
+# strips k and j joined in m2 at their ends, down to a track from k
+proc down_pair {name k j net ty} {
+    lassign $::dev($name) xs y1 y2
+    set x [lindex $xs $k]
+    set xj [lindex $xs $j]
+    set yv [expr {$y1 + 0.15}]
+    via 1 $net $xj $yv
+    rect metal2 $xj [expr {$yv - 0.15}] $x [expr {$yv + 0.15}] $net
+    down $name $k $net $ty
+}
+
 # gate strip to a track at x, in m1; layer of the track m2 or m3
 proc gate {name net ty x {layer metal3}} {
     lassign $::dev($name) xs y1 y2 gy
@@ -126,7 +144,7 @@ proc gate {name net ty x {layer metal3}} {
     if {$ty < $gy} {
         rect metal1 [expr {$x - 0.13}] [expr {$ty - 0.15}] [expr {$x + 0.13}] [expr {$gy + 0.08}] $net
     } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.13}] [expr {$ty + 0.15}] $net
+        rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.13}] [expr {[reach $net $ty 1] + 0.15}] $net
     }
     if {$layer eq "metal2"} {
         via 1 $net $x $ty
@@ -138,16 +156,27 @@ proc gate {name net ty x {layer metal3}} {
 }
 
 # stdcell at its origin; pins are offsets into the cell
-proc cell {inst type x y} {
+# stdcell at its origin, or mirrored in x over the same place; pins are
+# offsets into the unmirrored cell
+proc cell {inst type x y w {flip 0}} {
     box ${x}um ${y}um ${x}um ${y}um
     getcell $type child 0 0
     identify $inst
+    if {$flip} {
+        # sideways turns the cell about the middle of its box; the kit cells
+        # overhang both sides alike, so that is the middle of the cell
+        select cell $inst
+        lassign [box values] bx1 by1 bx2 by2
+        if {abs(($bx1 + $bx2) - (2 * $x + $w)) > 0.001} { error "$inst: box not centred on the cell" }
+        sideways
+    }
     select clear
-    set ::cellxy($inst) [list $x $y]
+    set ::cellxy($inst) [list $x $y $w $flip]
 }
 
 proc pinxy {inst px py} {
-    lassign $::cellxy($inst) x y
+    lassign $::cellxy($inst) x y w flip
+    if {$flip} { set px [expr {$w - $px}] }
     return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
@@ -165,7 +194,7 @@ proc pin_up {inst px py net ty {ends 1}} {
 proc pin_down {inst px py net ty} {
     lassign [pinxy $inst $px $py] x y
     stack $net $x $y
-    vwire metal4 $net $x $y $ty
+    vwire metal4 $net $x $y [reach $net $ty -1]
     via 3 $net $x $ty
     tconn metal3 $net $ty $x
     return $x
@@ -185,26 +214,39 @@ proc label_at {name layer x y} {
     select clear
 }
 
-# rows and channels
+# rows and channels; ye is a row's poly end on its gate side
+# Channel tracks are 0.9 um apart: at 0.6 um the side coupling of the long
+# drain and latch tracks slowed the 1 mV decision at ss by 0.1 ns or more.
+set pitch 0.9
+proc levels {arr y0 names} {
+    upvar $arr c
+    set y $y0
+    foreach n $names {
+        if {$n ne "-"} { lappend c($n) $y }
+        set y [expr {$y + $::pitch}]
+    }
+    return [expr {$y - $::pitch}]
+}
 set yin {0.4 1.0 1.6 2.2}
 set ye1 2.75
 # each pair's drains between a vss shield and their own source
-foreach {net y} {drain_ap 9.5 src_a 10.1 drain_an 10.7 drain_bp 11.9 src_b 12.5 drain_bn 13.1 vss 13.7} { set c1($net) $y }
-set c1shield {8.9 11.3}
-set dy 1.2
-set ye2 [expr {15.3 + $dy}]
+set top1 [levels c1 8.9 {shield drain_ap src_a drain_an shield drain_bp src_b drain_bn vss}]
+set ye2 [expr {$top1 + 2.8}]
 # one level for both latch sources, a vdd shield between them and the clock
-foreach {net y} {tail 15.9 vdd 16.5 sar_n 17.1 sar_p 17.7 cmp_clk 18.3 int_p 19.5 int_n 19.5} { set c2($net) [expr {$y + $dy}] }
-set c2shield [expr {18.9 + $dy}]
-set ye3 [expr {23.3 + $dy}]
-set ye3r [expr {20.3 + $dy}]
+set top2 [levels c2 [expr {$ye2 + 0.6}] {tail vdd sar_n sar_p cmp_clk shield int_p}]
+set c2(int_n) $c2(int_p)
+set ye3 [expr {$top2 + 3.8}]
+set ye3r [expr {$top2 + 0.8}]
 # the latch nodes between two vss tracks
-foreach {net y} {vdd 23.9 vss 24.5 lat_p 25.1 lat_n 25.7 a 26.9} { set c3($net) [expr {$y + $dy}] }
-set c3shield [expr {26.3 + $dy}]
-set dy [expr {$dy + 0.6}]
-set ys [expr {27.3 + $dy}]
-foreach {net y} {set 31.5 decided 31.5 clear 32.1 valid_int 32.1 out_int 32.7 out_b 33.3} { set c4($net) [expr {$y + $dy}] }
-set ytop [expr {33.9 + $dy}]
+set top3 [levels c3 [expr {$ye3 + 0.6}] {vdd vss lat_p lat_n shield a}]
+set reach(lat_p) $c3(lat_n)
+set reach(lat_n) $c3(lat_p)
+set ys [expr {$top3 + 1.0}]
+# set and clear between two vss tracks, over the same length
+set top4 [levels c4 [expr {$ys + 4.5}] {shield set clear shield out_int out_b}]
+set c4(decided) $c4(set)
+set c4(valid_int) $c4(clear)
+set ytop [expr {$top4 + 0.6}]
 set xrail 18.6
 
 # input pairs, one row, ap an bp bn | bn bp an ap
@@ -226,7 +268,7 @@ foreach side {-1 1} {
         gate $name [dict get $gates $p] [lindex $yin $ti] $cx metal2
     }
     tap tap1_$side p [expr {$side * 11.7}] 3.3 7.6 vss
-    up tap1_$side 0 vss [lindex $c1shield 0]
+    up tap1_$side 0 vss [lindex $c1(shield) 0]
 }
 
 # mode, tail and series switches
@@ -237,7 +279,7 @@ up mtail 0 tail $c2(tail)
 down mtail 1 vss $c1(vss)
 gate mtail cmp_clk $c2(cmp_clk) 0
 foreach side {-1 1} {
-    tap tap2_$side p [expr {$side * 1.5}] [expr {13.3 + $dy}] [expr {14.8 + $dy}] vss
+    tap tap2_$side p [expr {$side * 1.5}] [expr {$ye2 - 2.0}] [expr {$ye2 - 0.5}] vss
     down tap2_$side 0 vss $c1(vss)
 }
 foreach {name sel src side} {mmode_a sar_n src_a -1 mmode_b sar_p src_b 1} {
@@ -247,22 +289,26 @@ foreach {name sel src side} {mmode_a sar_n src_a -1 mmode_b sar_p src_b 1} {
     up $name 2 tail $c2(tail)
     gate $name $sel $c2($sel) [sx $name 1]
 }
-proc series_sw {name type pair int sel cx side} {
+# The outer strips are joined in m2 under the device and go down from one
+# of them, chosen so that no down stub of the other pair's drain runs beside
+# it; side by side, drain_ap and drain_bp coupled 1.1 fF more than their
+# mirror images, whose stubs to the channel are shorter.
+proc series_sw {name type pair int sel cx side kw} {
     global ye2 c1 c2
     dev $name $type 2 0.2 2 $cx $ye2 n [list drain_$pair $int drain_$pair] $sel
-    down $name 0 drain_$pair $c1(drain_$pair)
+    set k [expr {$side < 0 ? $kw : 2 - $kw}]
+    down_pair $name $k [expr {2 - $k}] drain_$pair $c1(drain_$pair)
     up $name 1 $int $c2($int)
-    down $name 2 drain_$pair $c1(drain_$pair)
     gate $name $sel $c2($sel) [sx $name [expr {$side < 0 ? 0 : 2}]]
 }
-series_sw msw_bpn sg13_lv_nmos bp int_p sar_p -4.6 -1
-series_sw msw_apn sg13_lv_nmos ap int_p sar_n -6.3 -1
-series_sw msw_bnn sg13_lv_nmos bn int_n sar_p 4.6 1
-series_sw msw_ann sg13_lv_nmos an int_n sar_n 6.3 1
-series_sw msw_bpp sg13_lv_pmos bp int_p sar_n -8.65 -1
-series_sw msw_app sg13_lv_pmos ap int_p sar_p -10.35 -1
-series_sw msw_bnp sg13_lv_pmos bn int_n sar_n 8.65 1
-series_sw msw_anp sg13_lv_pmos an int_n sar_p 10.35 1
+foreach side {-1 1} {
+    set i [expr {$side < 0 ? "p" : "n"}]
+    set int [expr {$side < 0 ? "int_p" : "int_n"}]
+    series_sw msw_b${i}n sg13_lv_nmos b$i $int sar_p [expr {$side * 4.6}] $side 2
+    series_sw msw_a${i}n sg13_lv_nmos a$i $int sar_n [expr {$side * 6.3}] $side 0
+    series_sw msw_b${i}p sg13_lv_pmos b$i $int sar_n [expr {$side * 8.65}] $side 2
+    series_sw msw_a${i}p sg13_lv_pmos a$i $int sar_p [expr {$side * 10.35}] $side 2
+}
 
 # resets of the pair drains and sources and the latch sources
 # gate via at the vdd strip, which stops below the clock track
@@ -283,9 +329,9 @@ reset mrst_an drain_an 13.3 1 1
 reset mrst_sb src_b 14.8 1 1
 reset mrst_in int_n 16.3 1 2
 foreach side {-1 1} {
-    tap tap2n_$side n [expr {$side * 17.4}] [expr {13.3 + $dy}] [expr {14.8 + $dy}] vdd
+    tap tap2n_$side n [expr {$side * 17.4}] [expr {$ye2 - 2.0}] [expr {$ye2 - 0.5}] vdd
     up tap2n_$side 0 vdd $c2(vdd)
-    rect nwell [expr {$side * 7.5}] [expr {12.3 + $dy}] [expr {$side * 18.0}] [expr {15.6 + $dy}]
+    rect nwell [expr {$side * 7.5}] [expr {$ye2 - 3.0}] [expr {$side * 18.0}] [expr {$ye2 + 0.3}]
 }
 
 # latch, reset of the latch nodes
@@ -310,22 +356,23 @@ foreach {side lat oth int} {-1 lat_p lat_n int_p 1 lat_n lat_p int_n} {
     up $n $ks vdd $c3(vdd)
     up $n $kd $lat $c3($lat)
     gate $n cmp_clk $c2(cmp_clk) [sx $n $kd]
-    tap tap3n_$side n [expr {$side * 7.0}] [expr {20.0 + $dy}] [expr {22.8 + $dy}] vdd
+    tap tap3n_$side n [expr {$side * 7.0}] [expr {$ye3 - 3.3}] [expr {$ye3 - 0.5}] vdd
     up tap3n_$side 0 vdd $c3(vdd)
-    rect nwell [expr {$side * 3.6}] [expr {19.5 + $dy}] [expr {$side * 7.6}] [expr {23.6 + $dy}]
+    rect nwell [expr {$side * 3.6}] [expr {$ye3 - 3.8}] [expr {$side * 7.6}] [expr {$ye3 + 0.3}]
 }
-tap tap3 p 0 [expr {20.0 + $dy}] [expr {22.8 + $dy}] vss
+tap tap3 p 0 [expr {$ye3 - 3.3}] [expr {$ye3 - 0.5}] vss
 up tap3 0 vss $c3(vss)
 
 # sr latch and drivers from kit cells, one row
 set x -8.64
-foreach {inst type w} {
-    xsar_n sg13g2_inv_1 1.44 xsar_p sg13g2_inv_1 1.44 xout_buf sg13g2_buf_2 2.4
-    xset sg13g2_nor2_1 1.92 xsense_p sg13g2_inv_1 1.44 xsense_n sg13g2_inv_1 1.44
-    xclear sg13g2_nor2_1 1.92 xdecided sg13g2_nor2_1 1.92 xvalid_inv sg13g2_inv_1 1.44
-    xvalid_dly sg13g2_buf_1 1.92 xvalid_buf sg13g2_buf_2 2.4
+# the sense inverters and the sr latch's two gates mirrored about the axis
+foreach {inst type w flip} {
+    xsar_n sg13g2_inv_1 1.44 0 xsar_p sg13g2_inv_1 1.44 0 xout_buf sg13g2_buf_2 2.4 0
+    xset sg13g2_nor2_1 1.92 1 xsense_p sg13g2_inv_1 1.44 1 xsense_n sg13g2_inv_1 1.44 0
+    xclear sg13g2_nor2_1 1.92 0 xdecided sg13g2_nor2_1 1.92 0 xvalid_inv sg13g2_inv_1 1.44 0
+    xvalid_dly sg13g2_buf_1 1.92 0 xvalid_buf sg13g2_buf_2 2.4 0
 } {
-    cell $inst $type $x $ys
+    cell $inst $type $x $ys $w $flip
     set x [expr {$x + $w}]
 }
 set xrow_end $x
@@ -366,10 +413,9 @@ trunk out_b $xobx [list $c4(out_b) $c3(a)]
 trunk sar_n [expr {-8.64 + 0.97}] [list $c3(a) $c2(sar_n)]
 
 # supplies: m4 rails at both sides, kit cell rails brought out to them
-trunk vss [expr {-$xrail}] [list {*}$c1shield $c1(vss) $c3(vss) $c3shield $ys]
-trunk vdd $xrail [list $c2(vdd) $c2shield $c3(vdd) [expr {$ys + 3.78}]]
-foreach y $c1shield { tconn metal3 vss $y 11.7 }
-tconn metal3 vdd $c2shield -16.3
+trunk vss [expr {-$xrail}] [list {*}$c1(shield) $c1(vss) $c3(vss) $c3(shield) $ys {*}$c4(shield)]
+trunk vdd $xrail [list $c2(vdd) $c2(shield) $c3(vdd) [expr {$ys + 3.78}]]
+
 rect metal1 [expr {-$xrail - 0.2}] [expr {$ys - 0.22}] -8.64 [expr {$ys + 0.22}] vss
 rect metal1 $xrow_end [expr {$ys + 3.56}] [expr {$xrail + 0.2}] [expr {$ys + 4.0}] vdd
 foreach {net x y} [list vss [expr {-$xrail}] $ys vdd $xrail [expr {$ys + 3.78}]] {
@@ -396,6 +442,9 @@ foreach key [array names ::track] {
         set x1 [expr {-$xrail}]; set x2 $xrail
     } elseif {[list $net $y] in $even} {
         set x2 [expr {max(abs($x1), abs($x2))}]; set x1 [expr {-$x2}]
+    } elseif {$net in {set clear} && $layer eq "metal3"} {
+        set both [concat $::track([list metal3 set $c4(set)]) $::track([list metal3 clear $c4(clear)])]
+        set x1 [tcl::mathfunc::min {*}$both]; set x2 [tcl::mathfunc::max {*}$both]
     }
     hwire $layer $net $y $x1 $x2
 }
@@ -430,8 +479,8 @@ label_at cmp_clk metal3 [expr {-$xrail + 0.8}] $c2(cmp_clk)
 label_at sar metal2 $xsar $ytop
 label_at out metal2 $xout $ytop
 label_at valid metal2 $xvalid $ytop
-label_at vss metal4 [expr {-$xrail}] [expr {20.0 + $dy}]
-label_at vdd metal4 $xrail [expr {20.0 + $dy}]
+label_at vss metal4 [expr {-$xrail}] $ye3
+label_at vdd metal4 $xrail $ye3
 
 select top cell
 drc on
