@@ -1,7 +1,7 @@
 # axis of symmetry at x = 0, inputs along the south edge
 # routing: m2 stubs up into a channel, m4 stubs down into one, m3 tracks
-# across it, m1 gate stubs; every stub of our own is kept in ::shapes and
-# checked against other nets' shapes before writing
+# across it, m1 gate stubs; every drawn wire is kept in ::shapes and checked
+# against other nets' wires before writing
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
@@ -155,7 +155,6 @@ proc gate {name net ty x {layer metal3}} {
     tconn $layer $net $ty $x
 }
 
-# stdcell at its origin; pins are offsets into the cell
 # stdcell at its origin, or mirrored in x over the same place; pins are
 # offsets into the unmirrored cell
 proc cell {inst type x y w {flip 0}} {
@@ -191,6 +190,15 @@ proc pin_up {inst px py net ty {ends 1}} {
     return $x
 }
 
+proc pin_m4up {inst px py net ty} {
+    lassign [pinxy $inst $px $py] x y
+    stack $net $x $y
+    vwire metal4 $net $x $y [reach $net $ty 1]
+    via 3 $net $x $ty
+    tconn metal3 $net $ty $x
+    return $x
+}
+
 proc pin_down {inst px py net ty} {
     lassign [pinxy $inst $px $py] x y
     stack $net $x $y
@@ -215,8 +223,8 @@ proc label_at {name layer x y} {
 }
 
 # rows and channels; ye is a row's poly end on its gate side
-# Channel tracks are 0.9 um apart: at 0.6 um the side coupling of the long
-# drain and latch tracks slowed the 1 mV decision at ss by 0.1 ns or more.
+# Channel tracks are 0.9 um apart, to keep the side coupling of the long
+# drain and latch tracks low.
 set pitch 0.9
 proc levels {arr y0 names} {
     upvar $arr c
@@ -229,8 +237,10 @@ proc levels {arr y0 names} {
 }
 set yin {0.4 1.0 1.6 2.2}
 set ye1 2.75
-# each pair's drains between a vss shield and their own source
-set top1 [levels c1 8.9 {shield drain_ap src_a drain_an shield drain_bp src_b drain_bn vss}]
+# sources below the drains, so no source stub crosses a drain track; each
+# drain between two vss tracks. Every drain then crosses each other drain's
+# stubs as often as its mirror image does.
+set top1 [levels c1 8.9 {src_a src_b shield drain_ap shield drain_an shield drain_bp shield drain_bn vss}]
 set ye2 [expr {$top1 + 2.8}]
 # one level for both latch sources, a vdd shield between them and the clock
 set top2 [levels c2 [expr {$ye2 + 0.6}] {tail vdd sar_n sar_p cmp_clk shield int_p}]
@@ -246,6 +256,8 @@ set ys [expr {$top3 + 1.0}]
 set top4 [levels c4 [expr {$ys + 4.5}] {shield set clear shield out_int out_b}]
 set c4(decided) $c4(set)
 set c4(valid_int) $c4(clear)
+# the sr latch's two outputs rise through the row in m4, mirror images
+set reach(out_int) $c4(out_b)
 set ytop [expr {$top4 + 0.6}]
 set xrail 18.6
 
@@ -304,13 +316,14 @@ proc series_sw {name type pair int sel cx side kw} {
 foreach side {-1 1} {
     set i [expr {$side < 0 ? "p" : "n"}]
     set int [expr {$side < 0 ? "int_p" : "int_n"}]
-    series_sw msw_b${i}n sg13_lv_nmos b$i $int sar_p [expr {$side * 4.6}] $side 2
+    series_sw msw_b${i}n sg13_lv_nmos b$i $int sar_p [expr {$side * 4.6}] $side 0
     series_sw msw_a${i}n sg13_lv_nmos a$i $int sar_n [expr {$side * 6.3}] $side 0
     series_sw msw_b${i}p sg13_lv_pmos b$i $int sar_n [expr {$side * 8.65}] $side 2
     series_sw msw_a${i}p sg13_lv_pmos a$i $int sar_p [expr {$side * 10.35}] $side 2
 }
 
-# resets of the pair drains and sources and the latch sources
+# resets of the pair drains and sources and the latch sources; the source
+# resets outermost, away from the drain stubs
 # gate via at the vdd strip, which stops below the clock track
 proc reset {name node cx side ch} {
     global ye2 c1 c2
@@ -322,12 +335,12 @@ proc reset {name node cx side ch} {
 }
 reset mrst_bp drain_bp -11.8 -1 1
 reset mrst_ap drain_ap -13.3 -1 1
-reset mrst_sa src_a -14.8 -1 1
-reset mrst_ip int_p -16.3 -1 2
+reset mrst_ip int_p -14.8 -1 2
+reset mrst_sa src_a -16.3 -1 1
 reset mrst_bn drain_bn 11.8 1 1
 reset mrst_an drain_an 13.3 1 1
-reset mrst_sb src_b 14.8 1 1
-reset mrst_in int_n 16.3 1 2
+reset mrst_in int_n 14.8 1 2
+reset mrst_sb src_b 16.3 1 1
 foreach side {-1 1} {
     tap tap2n_$side n [expr {$side * 17.4}] [expr {$ye2 - 2.0}] [expr {$ye2 - 0.5}] vdd
     up tap2n_$side 0 vdd $c2(vdd)
@@ -385,17 +398,16 @@ pin_down xsar_p 0.4675 1.685 sar_n $c3(a)
 pin_down xsar_p 0.97 0.9 sar_p $c2(sar_p)
 set xout [pin_up xout_buf 1.105 0.85 out $ytop 0]
 pin_up xout_buf 1.9475 1.68 out_int $c4(out_int)
-pin_down xout_buf 1.9475 1.68 out_int $c3(a)
 pin_up xset 0.515 1.685 clear $c4(clear)
 pin_up xset 1.4125 1.685 out_b $c4(out_b)
-pin_down xset 1.02 0.9 out_int $c3(a)
+pin_m4up xset 1.02 0.9 out_int $c4(out_int)
 pin_down xsense_p 0.4675 1.685 lat_p $c3(lat_p)
 pin_up xsense_p 0.97 2.7 set $c4(set)
 pin_down xsense_n 0.4675 1.685 lat_n $c3(lat_n)
 pin_up xsense_n 0.97 2.7 clear $c4(clear)
 pin_up xclear 0.515 1.685 set $c4(set)
 pin_up xclear 1.4125 1.685 out_int $c4(out_int)
-set xob [pin_down xclear 1.02 0.9 out_b $c3(a)]
+pin_m4up xclear 1.02 0.9 out_b $c4(out_b)
 pin_up xdecided 0.515 1.685 set $c4(set)
 pin_up xdecided 1.4125 1.685 clear $c4(clear)
 pin_down xdecided 1.02 0.9 undecided $c3(a)
@@ -405,9 +417,6 @@ pin_up xvalid_dly 0.4825 2.095 decided $c4(decided)
 pin_up xvalid_dly 1.45 2.6 valid_int $c4(valid_int)
 pin_up xvalid_buf 1.9475 1.68 valid_int $c4(valid_int)
 set xvalid [pin_up xvalid_buf 1.105 0.85 valid $ytop 0]
-# out_b from above the row down to the channel, between two stubs
-set xobx [expr {$xob - 0.9975}]
-trunk out_b $xobx [list $c4(out_b) $c3(a)]
 
 # mode lines down to the switch gates
 trunk sar_n [expr {-8.64 + 0.97}] [list $c3(a) $c2(sar_n)]
