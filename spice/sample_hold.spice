@@ -24,7 +24,6 @@ xmp_dm_a hold_a trk_a hold_a vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd
 xch1_a hold_a vss cap_cmim w=25.8u l=25.8u $ 1 pF each, 3 pF against the hot leakage
 xch2_a hold_a vss cap_cmim w=25.8u l=25.8u
 xch3_a hold_a vss cap_cmim w=25.8u l=25.8u
-cw_hold_a hold_a vss 15f
 
 * branch a switch bootstrap
 xcb_a top_a bottom_a cap_cmim w=13u l=13u $ ten times the gate load
@@ -90,7 +89,6 @@ xmp_dm_b hold_b trk_b hold_b vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd
 xch1_b hold_b vss cap_cmim w=25.8u l=25.8u $ 1 pF each, 3 pF against the hot leakage
 xch2_b hold_b vss cap_cmim w=25.8u l=25.8u
 xch3_b hold_b vss cap_cmim w=25.8u l=25.8u
-cw_hold_b hold_b vss 15f
 
 * branch b switch bootstrap
 xcb_b top_b bottom_b cap_cmim w=13u l=13u $ ten times the gate load
@@ -183,7 +181,4 @@ xmp_cc_a hold_a on_a hold_a vdd sg13_lv_pmos w=0.46u l=0.5u ad=0.1564p as=0.1564
 xcc_b hold_b on_b cap_cmim w=1.22u l=1.22u
 xmp_cc_b hold_b on_b hold_b vdd sg13_lv_pmos w=0.46u l=0.5u ad=0.1564p as=0.1564p pd=1.6u ps=1.6u
 
-* wire loads
-cw_rail rail vss 30f
-cw_buf buf_in vss 10f
 .ends sample_hold
