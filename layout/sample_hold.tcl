@@ -83,7 +83,7 @@ set G(p_0p15_0p5) {sd 0.470 m2lo 0.015 m2hi 0.305 gy -0.265 ghw 0.140 m1lo 0.055
 set G(p_0p15_0p13) {sd 0.285 m2lo 0.055 m2hi 0.345 gy -0.300 ghw 0.100 m1lo 0.095 m1hi 0.305 m1x 0.435 rx 0.875 ry 0.880 bx 1.255 by 1.260}
 set G(p_0p46_0p5) {sd 0.440 m2lo -0.040 m2hi 0.360 gy -0.420 ghw 0.140 m1lo 0.000 m1hi 0.320 m1x 0.590 rx 1.030 ry 0.960 bx 1.410 by 1.340}
 
-set M1ONLY {mn_sw}
+set M1ONLY {mn_sw mp_sw}
 
 proc gkey {k w l} { return ${k}_[string map {. p} $w]_[string map {. p} $l] }
 proc gget {key f} { global G; return [dict get $G($key) $f] }
@@ -101,17 +101,17 @@ proc dev {name k w l d row body {tie ""}} {
     set yb [dict get $ROW($row) y]
     set h [dict get $ROW($row) h]
     set ry [gget $key ry]
-    if {$body eq "n"} {
-        set yc [expr {$yb + $h - 0.34 - $ry}]
-    } elseif {$body eq "p"} {
+    # every device sits low in its row, so that its S/D stubs into the channel
+    # below are short and a device's D and S stubs run side by side only briefly
+    if {$body eq "p"} {
         set yc [expr {$yb + 0.34 + $ry}]
     } else {
-        set yc [expr {$yb + $h / 2.0}]
+        set yc [expr {$yb + 0.8 + $ry}]
     }
     set yc [q $yc]
     set inst ${name}_$SFX
     box 0 0 0 0
-    # the sampling switch keeps its S/D on metal1 alone: its metal2 strips would
+    # the sampling switches keep their S/D on metal1 alone: metal2 strips would
     # add 0.8 fF between rail and hold
     set sdvia {}
     if {$name in $::M1ONLY} { set sdvia {viasrc 0 viadrn 0} }
@@ -127,6 +127,11 @@ proc dev {name k w l d row body {tie ""}} {
     move n [q [expr {$yc - $cy}]]um
     select clear
     set DEV($name) [list d $d yc $yc key $key]
+    # an NMOS ring reaches the vss rail above it through a metal1 block
+    if {$body eq "n"} {
+        set rx [gget $key rx]
+        R m1 [expr {$d - $rx}] [expr {$yc + $ry - 0.16}] [expr {$d + $rx}] [expr {$yb + $h - 0.25}]
+    }
     if {$sdvia ne ""} {
         set vy [expr {$yc - [gget $key m1hi] + 0.15}]
         dict set DEV($name) sdy $vy
@@ -235,7 +240,7 @@ proc cpin {name p} {
     return [list $d $y]
 }
 
-set PITCH 0.6
+set PITCH 0.7
 
 proc trky {ch idx} {
     global CHY PITCH
@@ -300,6 +305,10 @@ proc net {ch idx pins} {
     }
     set lo [tcl::mathfunc::min {*}$ds]
     set hi [tcl::mathfunc::max {*}$ds]
+    # a short track is lengthened to the metal3 minimum area
+    if {$hi - $lo < 0.3} {
+        set hi [expr {$lo + 0.3}]
+    }
     if {$DRY} {
         puts "SPAN $ch $idx [format %.3f $lo] [format %.3f $hi]"
         return
@@ -347,15 +356,15 @@ proc rowplace {row d0 devs} {
 
 # row contents, from the axis outward
 set R0DEVS {
-    {mn_indm n 0.15 0.13 n}
-    {mn_inds n 0.15 0.13 n}
-    {mn_pxm n 0.15 0.13 n}
-    {mn_cbm n 0.3 0.13 n}
-    {mn_cbs n 0.3 0.13 n}
     {mn_cbt n 0.3 0.13 n S}
-    {mn_plm n 0.3 0.13 n}
-    {mn_pcm n 0.3 0.13 n}
+    {mn_cbs n 0.3 0.13 n}
+    {mn_cbm n 0.3 0.13 n}
+    {mn_pxm n 0.15 0.13 n}
     {mp_pxm p 0.15 0.13 p}
+    {mn_plm n 0.3 0.13 n}
+    {mn_inds n 0.15 0.13 n}
+    {mn_indm n 0.15 0.13 n}
+    {mn_pcm n 0.3 0.13 n}
     {mp_tgm p 0.3 0.13 mtop S}
     {mp_ctm p 0.15 0.5 mtop D}
     {mn_mx n 0.3 0.13 n}
@@ -368,15 +377,16 @@ set R0DEVS {
     {mn_indd n 0.5 0.13 n}
     {mn_indf n 0.3 0.13 n}
 }
+# R1: dummy, switch and window bootstraps, each with its gate devices nearest
+# the device it drives in R0
 set R1DEVS {
-    {mn_plf n 0.5 0.13 n S}
-    {mn_pcf n 0.5 0.13 n}
-    {mp_tgf p 0.5 0.13 ftop S}
-    {mp_ctf p 0.3 0.13 ftop D}
-    {mp_pxf p 0.3 0.13 p S}
-    {mn_pxf n 0.3 0.13 n}
-    {mn_cbf n 0.3 0.13 n S}
-    {mn_cbfl n 0.3 0.13 n S}
+    {mn_cbd n 2 0.13 n}
+    {mn_pxd n 0.3 0.13 n}
+    {mp_pxd p 0.3 0.13 p}
+    {mn_pld n 0.3 0.13 n}
+    {mn_pcd n 0.3 0.13 n}
+    {mp_tgd p 1 0.13 dtop S}
+    {mp_ctd p 0.3 0.5 dtop D}
     {mn_pl n 3 0.13 n S}
     {mn_pc n 3 0.13 n}
     {mp_tg p 3 0.13 top S}
@@ -385,14 +395,16 @@ set R1DEVS {
     {mn_px n 1 0.13 n}
     {mn_cb n 1 0.13 n S}
     {mn_cbl n 1 0.13 n S}
-    {mn_pld n 0.3 0.13 n}
-    {mn_pcd n 0.3 0.13 n}
-    {mp_tgd p 1 0.13 dtop S}
-    {mp_ctd p 0.3 0.5 dtop D}
-    {mp_pxd p 0.3 0.13 p}
-    {mn_pxd n 0.3 0.13 n}
-    {mn_cbd n 2 0.13 n}
+    {mn_plf n 0.5 0.13 n S}
+    {mn_pcf n 0.5 0.13 n}
+    {mp_tgf p 0.5 0.13 ftop S}
+    {mp_ctf p 0.3 0.13 ftop D}
+    {mp_pxf p 0.3 0.13 p S}
+    {mn_pxf n 0.3 0.13 n}
+    {mn_cbf n 0.3 0.13 n S}
+    {mn_cbfl n 0.3 0.13 n S}
 }
+set R1D0 16.0
 set R2CELLS {
     {nor_en nor2_1} {inv_off inv_1} {inv_on inv_1}
     {inv_held inv_4} {inv_trk inv_2} {dly_held dlygate4sd1_1}
@@ -403,18 +415,18 @@ set R2CELLS {
 
 # metal4 riser positions (d) between channels, and capacitor plate hookups
 set RZ {
-    on01 14.6 mgate01 21.6 off01 19.9 mpass01 23.0 bottom01 50.3 dbottom01 53.9
-    fbottom01 56.3 gate12 33.0 trk12 40.7 held12 45.3 dgate12 57.2 fgate12 10.2
-    pass12 37.9 fpass12 14.0 dpass12 61.5 dsrc12 47.3 doff12 60.3 off12 5.7
-    on12 6.9 hold 33.5 cc 38.95 ftop 11.7 fbot 13.3 mtop 27.6 mbot 25.5
-    top 32.2 bot 42.5 dtop 52.5 dbot 54.6
+    hold 32.50 cc 37.60 ftop 70.90 fbot 73.90 mtop 22.60 mbot 19.30
+    top 44.60 bot 55.00 dtop 32.00 dbot 26.00 on01 13.70 mgate01 23.30
+    off01 10.90 mpass01 17.60 bottom01 51.70 dbottom01 35.60 fbottom01 65.75 gate12 46.75
+    trk12 34.65 held12 45.35 dgate12 33.85 fgate12 68.10 pass12 47.50 fpass12 70.20
+    dpass12 26.70 dsrc12 25.05 doff12 20.00 off12 4.05 on12 6.45
 }
 proc rz {n} { return [dict get $::RZ $n] }
 
 # nets of one branch, by channel; onx is the other branch's on, selx its select
 set NETS {
     C0 hold {mn_mx.D mp_cc.D mp_cc.S mp_dm.D mp_dm.S mn_dm.D mn_dm.S mp_sw.S mn_sw.S riser:hold}
-    C0 rail {mp_sw.D mn_sw.D mn_ind.D mn_indd.D mn_indf.D riser:60.0}
+    C0 rail {mp_sw.D mn_sw.D mn_ind.D mn_indd.D mn_indf.D riser:56.0}
     C0 buf_in {edge:0 mn_indm.D mn_mx.S}
     C0 mbottom_i {mn_indm.S mn_inds.D}
     C0 mbottom {mn_inds.S mn_pxm.S mn_cbm.D riser:mbot}
@@ -432,7 +444,7 @@ set NETS {
     C1 mgate {mn_indm.G mn_inds.G mp_ctm.G mn_mx.G riser:mgate01}
     C1 on {mn_pxm.G mp_pxm.G mp_cc.G riser:on01 riser:on12 riser:cc}
     C1 off {mn_cbm.G mn_cbs.G mn_cbt.G mn_plm.G riser:off01 riser:off12}
-    C1 vdd {mn_pcm.G rail:19.4}
+    C1 vdd {mn_pcm.G rail:20.965}
     C1 mpass {mp_tgm.G riser:mpass01}
     C1 trk {mp_dm.G riser:trk12}
     C1 dgate {mn_dm.G mn_pcd.D mp_tgd.D riser:dgate12}
@@ -454,7 +466,7 @@ set NETS {
     C1 dbottom {mn_pxd.S mn_cbd.D riser:dbottom01 riser:dbot}
     C1 doff {mp_pxd.S riser:doff12}
     C2 window_n {mn_plf.G mn_cbf.G cell:inv_win.Y}
-    C2 vdd {mn_pcf.G mn_pc.G mn_pcd.G rail:36.4}
+    C2 vdd {mn_pcf.G mn_pc.G mn_pcd.G rail:39.615}
     C2 fpass {mp_tgf.G riser:fpass12}
     C2 fgate {mp_ctf.G riser:fgate12}
     C2 window {mp_pxf.G mn_pxf.G cell:and_win.X cell:inv_win.A}
@@ -482,22 +494,21 @@ set NETS {
 
 # track of each net in each channel, low index nearest the row below
 set IDXS {
-    C0,hold 0 C0,rail 6 C0,buf_in 6 C0,mbottom_i 2 C0,mbottom 3 C0,mpass 2 C0,mstack1 4
-    C0,mstack2 5 C0,mcasc 5 C0,on 4 C0,mgate 4 C0,off 5 C0,mtop 2 C0,bottom 1 C0,dbottom 1
-    C0,fbottom 1
-    C1,mgate 0 C1,on 3 C1,off 1 C1,vdd 5 C1,mpass 1 C1,trk 3 C1,dgate 3 C1,held 0 C1,gate 1
-    C1,fgate 2 C1,fcasc 1 C1,ftop 4 C1,fpass 4 C1,fbottom 6 C1,casc 4 C1,top 4 C1,pass 0
-    C1,bottom 4 C1,dsrc 0 C1,dcasc 5 C1,dtop 4 C1,dpass 3 C1,dbottom 1 C1,doff 2
-    C2,window_n 10 C2,vdd 2 C2,fpass 1 C2,fgate 4 C2,window 11 C2,release 6 C2,held 3
-    C2,pass 9 C2,gate 8 C2,track 0 C2,held_late 5 C2,trk 12 C2,dpass 2 C2,dgate 3 C2,dpull 4
-    C2,don 1 C2,doff 13 C2,dlate 14 C2,dsrc 7 C2,wend 8 C2,enable 12 C2,off 1 C2,on 13
-    C2,onx 14 C2,selx 1
+    C0,hold 0 C0,rail 6 C0,buf_in 6 C0,mbottom_i 4 C0,mbottom 2 C0,mpass 3 C0,mstack1 3 C0,mstack2 2
+    C0,mcasc 5 C0,on 4 C0,mgate 2 C0,off 4 C0,mtop 3 C0,bottom 2 C0,dbottom 5 C0,fbottom 1
+    C1,mgate 0 C1,on 1 C1,off 0 C1,vdd 5 C1,mpass 4 C1,trk 0 C1,dgate 2 C1,held 1
+    C1,gate 0 C1,fgate 2 C1,fcasc 0 C1,ftop 0 C1,fpass 2 C1,fbottom 1 C1,casc 3 C1,top 3
+    C1,pass 1 C1,bottom 0 C1,dsrc 2 C1,dcasc 4 C1,dtop 4 C1,dpass 6 C1,dbottom 3 C1,doff 7
+    C2,window_n 4 C2,vdd 6 C2,fpass 1 C2,fgate 2 C2,window 8 C2,release 5 C2,held 1 C2,pass 2
+    C2,gate 7 C2,track 0 C2,held_late 3 C2,trk 2 C2,dpass 4 C2,dgate 7 C2,dpull 8 C2,don 6
+    C2,doff 4 C2,dlate 7 C2,dsrc 4 C2,wend 7 C2,enable 2 C2,off 1 C2,on 9 C2,onx 10
+    C2,selx 1
 }
 # branch b swaps the crossing tracks at the axis
-set IDXB {C2,on 14 C2,onx 13 C2,selx 5}
+set IDXB {C2,on 10 C2,onx 9 C2,selx 3}
 set NT(C0) 7
-set NT(C1) 7
-set NT(C2) 15
+set NT(C1) 8
+set NT(C2) 11
 set DRY [info exists ::env(SH_DRY)]
 
 proc idx {ch n} {
@@ -521,7 +532,7 @@ set TOPY [expr {$ROWY(R2) + 3.78 + 0.5}]
 set DVDD 88.5
 set DVSS 89.5
 # the rail rises beside the hold capacitors from a bus under their vss plates
-set DRAIL 60.0
+set DRAIL 56.0
 set RAILBUS 3.0
 set CAPD 3.0
 
@@ -578,7 +589,7 @@ proc branch {sg sfx} {
     set SG $sg
     set SFX $sfx
     rowplace R0 0.5 $R0DEVS
-    rowplace R1 0.5 $R1DEVS
+    rowplace R1 $::R1D0 $R1DEVS
     set dd 0.72
     foreach c $R2CELLS {
         lassign $c n t
@@ -605,6 +616,11 @@ proc branch {sg sfx} {
     R m5 [expr {$CAPD + 82.9}] 12.5 [expr {$DVSS + 0.3}] 14.5
     V via4 $DVSS 13.5
 
+    # vss metal5 over C0 shields its tracks from the hold plates' edge; open only
+    # where the hold node rises to the trim capacitor
+    R m5 0 $CAPH [expr {[rz hold] - 1.3}] [expr {$CAPH + 6.0}]
+    R m5 [expr {[rz cc] + 1.3}] $CAPH [expr {$CAPD + 83.0}] [expr {$CAPH + 6.0}]
+
     # hold node up to C0, and the mux charge trim above it
     set yh 27.9
     TOPHOP [rz hold] $yh
@@ -621,10 +637,10 @@ proc branch {sg sfx} {
     # bootstrap capacitors over R1 and C2
     set yb [expr {[dict get $ROW(R1) y] + 2.0}]
     foreach {cn w d dt db cht nt chb nb} {
-        cf 4.4 12.5 ftop fbot C1 ftop C1 fbottom
-        cm 4.4 26.5 mtop mbot C0 mtop C0 mbottom
-        cb 13 37.4 top bot C1 top C1 bottom
-        cd 8.5 50.35 dtop dbot C1 dtop C1 dbottom
+        cf 4.4 72.0 ftop fbot C1 ftop C1 fbottom
+        cm 4.4 21.5 mtop mbot C0 mtop C0 mbottom
+        cb 13 50.0 top bot C1 top C1 bottom
+        cd 8.5 30.0 dtop dbot C1 dtop C1 dbottom
     } {
         set yc [expr {$yb + $w / 2.0 + 0.6}]
         capat $cn $w $d $yc
@@ -666,6 +682,9 @@ proc branch {sg sfx} {
     label_at hold_$sfx m6 [expr {$CAPD + 1.5}] 25.4
     label_at track_$sfx m3 70.0 [ty C2 track]
 }
+
+# sourced for planning: procedures and tables only
+if {[info exists ::env(SH_LIB)]} return
 
 branch -1 a
 branch 1 b
