@@ -1,9 +1,3 @@
-# sample_hold: two mirrored branches about x = 0, the comparator above the axis.
-# Rows from the bottom: hold capacitors, channel C0, device row R0, C1, R1, C2,
-# standard cells R2; the bootstrap capacitors sit over C1 to C2.
-# d is the distance from the axis; branch a lies at x = -d, branch b at x = +d.
-# Channels: vertical metal2 stubs, horizontal metal3 tracks, metal4 risers.
-
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 # a stale .mag in the run folder would be loaded in place of a fresh cell
@@ -13,7 +7,7 @@ snap internal
 
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 
-# paint in branch coordinates (d, y)
+# paint in branch coordinates: d from the axis, branch a at x = -d, b at x = +d
 proc R {layer d1 y1 d2 y2} {
     global SG
     set x1 [q [expr {$SG * $d1}]]
@@ -88,15 +82,12 @@ set M1ONLY {mn_sw mp_sw}
 proc gkey {k w l} { return ${k}_[string map {. p} $w]_[string map {. p} $l] }
 proc gget {key f} { global G; return [dict get $G($key) $f] }
 
-# rows: bottom rail vdd, top rail vss, both 0.5 um; devices flipped (gate on top)
-set RAILW 0.5
-set ROW(R0) {y 35.0 h 8.4}
-set ROW(R1) {y 0 h 6.4}
-
+# rows have a vdd rail at the bottom and a vss rail on top, both 0.5 um, and their
+# devices upside down (gate contact on top)
 # place one device: body n (ring on the vss rail), p (ring on the vdd rail),
 # or a net name (floating ring tied to the D or S strip named by tie)
 proc dev {name k w l d row body {tie ""}} {
-    global SG SFX DEV ROW RAILW
+    global SG SFX DEV ROW
     set key [gkey $k $w $l]
     set yb [dict get $ROW($row) y]
     set h [dict get $ROW($row) h]
@@ -531,7 +522,7 @@ set CHTOP(C2) [expr {$ROWY(R2) - 0.25}]
 set TOPY [expr {$ROWY(R2) + 3.78 + 0.5}]
 set DVDD 88.5
 set DVSS 89.5
-# the rail rises beside the hold capacitors from a bus under their vss plates
+# the rail rises to C0 from a bus under the vss plates of the hold capacitors
 set DRAIL 56.0
 set RAILBUS 3.0
 set CAPD 3.0
