@@ -84,7 +84,17 @@ On the schematic the same bench gives 0.017 mV at tt.
 Layout fault
 ------------
 
-``tests/faults/hold_wire_rail.patch`` adds a 10 um ``hold_a`` strap on metal3 at
-minimum spacing beside the rail track. DRC and LVS still pass; the rail to
-``hold_a`` capacitance becomes 3.56 fF and ``hold_step`` at tt 0.454 mV, which
-fails the row.
+``tests/faults/hold_wire_rail.patch`` adds a 10 um ``hold_a`` strap on metal3,
+9.3 um of it at minimum spacing beside the rail track. DRC and LVS still pass;
+the rail to ``hold_a`` capacitance becomes 3.56 fF.
+
+=========== ================ ================
+Corner      clean (mV)       with fault (mV)
+=========== ================ ================
+tt          0.221            0.454
+ss_cold     0.192            0.358
+ff_hot      0.242            0.497
+=========== ================ ================
+
+The fault check runs the ``hold_step`` row alone on the patched copy and finds it
+failed at all three corners.
