@@ -406,7 +406,7 @@ set R2CELLS {
 
 # metal4 riser positions (d) between channels, and capacitor plate hookups
 set RZ {
-    hold 32.50 cc 37.60 ftop 70.90 fbot 73.90 mtop 22.60 mbot 19.30
+    hold 32.50 cc 37.60 ftop 70.90 fbot 73.90 mtop 22.30 mbot 19.00
     top 44.60 bot 55.00 dtop 32.00 dbot 26.00 on01 13.70 mgate01 23.30
     off01 10.90 mpass01 17.60 bottom01 51.70 dbottom01 35.60 fbottom01 65.75 gate12 46.75
     trk12 34.65 held12 45.35 dgate12 33.85 fgate12 68.10 pass12 47.50 fpass12 70.20
@@ -525,6 +525,7 @@ set DVSS 89.5
 # the rail rises to C0 from a bus under the vss plates of the hold capacitors
 set DRAIL 56.0
 set RAILBUS 3.0
+set YCM [expr {$CAPH + 3.6}]
 set CAPD 3.0
 
 # capacitors: centre d, centre y; hookups below the bottom edge
@@ -547,14 +548,15 @@ proc capat {name w d yc} {
 }
 
 # bottom plate tab with via4 at dbot, top plate hop at dtop; returns their heights
-proc caphook {w yc dtop dbot} {
-    set ybot [expr {$yc - $w / 2.0 - 0.6}]
-    R m5 [expr {$dbot - 0.3}] [expr {$ybot - 0.55}] [expr {$dbot + 0.3}] [expr {$ybot + 0.1}]
-    V via4 $dbot [expr {$ybot - 0.35}]
-    set yh [expr {$ybot - 1.2}]
+proc caphook {w yc dtop dbot {side -1}} {
+    set yedge [expr {$yc + $side * ($w / 2.0 + 0.6)}]
+    R m5 [expr {$dbot - 0.3}] [expr {$yedge + $side * 0.55}] [expr {$dbot + 0.3}] [expr {$yedge - $side * 0.1}]
+    set ytab [expr {$yedge + $side * 0.35}]
+    V via4 $dbot $ytab
+    set yh [expr {$yedge + $side * 1.2}]
     TOPHOP $dtop $yh
-    R m6 [expr {$dtop - 0.82}] $yh [expr {$dtop + 0.82}] [expr {$yc - $w / 2.0 + 0.5}]
-    return [list $yh [expr {$ybot - 0.35}]]
+    R m6 [expr {$dtop - 0.82}] $yh [expr {$dtop + 0.82}] [expr {$yc + $side * ($w / 2.0 - 0.5)}]
+    return [list $yh $ytab]
 }
 
 proc stack {d y top} {
@@ -576,7 +578,7 @@ proc label_at {name layer d y} {
 }
 
 proc branch {sg sfx} {
-    global SG SFX R0DEVS R1DEVS R2CELLS NETS ROW ROWY CHY CAPH CAPD AXISPY DVDD DVSS DRAIL RAILBUS TOPY DRY
+    global SG SFX R0DEVS R1DEVS R2CELLS NETS ROW ROWY CHY CAPH CAPD YCM AXISPY DVDD DVSS DRAIL RAILBUS TOPY DRY
     set SG $sg
     set SFX $sfx
     rowplace R0 0.5 $R0DEVS
@@ -609,7 +611,8 @@ proc branch {sg sfx} {
 
     # vss metal5 over C0 shields its tracks from the hold plates' edge; open only
     # where the hold node rises to the trim capacitor
-    R m5 0 $CAPH [expr {[rz hold] - 1.3}] [expr {$CAPH + 6.0}]
+    R m5 0 $CAPH 18.2 [expr {$CAPH + 6.0}]
+    R m5 24.8 $CAPH [expr {[rz hold] - 1.3}] [expr {$CAPH + 6.0}]
     R m5 [expr {[rz cc] + 1.3}] $CAPH [expr {$CAPD + 83.0}] [expr {$CAPH + 6.0}]
 
     # hold node up to C0, and the mux charge trim above it
@@ -625,17 +628,16 @@ proc branch {sg sfx} {
     V via4 [rz cc] $ycc
     riser [rz cc] $ycc [ty C1 on]
 
-    # bootstrap capacitors over R1 and C2
+    # bootstrap capacitors over R1 and C2, hooked from below; the mux one over C0,
+    # hooked from above, keeps its bottom plate net short
     set yb [expr {[dict get $ROW(R1) y] + 2.0}]
-    foreach {cn w d dt db cht nt chb nb} {
-        cf 4.4 72.0 ftop fbot C1 ftop C1 fbottom
-        cm 4.4 21.5 mtop mbot C0 mtop C0 mbottom
-        cb 13 50.0 top bot C1 top C1 bottom
-        cd 8.5 30.0 dtop dbot C1 dtop C1 dbottom
-    } {
-        set yc [expr {$yb + $w / 2.0 + 0.6}]
+    foreach {cn w d yc side dt db cht nt chb nb} [list \
+        cf 4.4 72.0 [expr {$yb + 2.8}] -1 ftop fbot C1 ftop C1 fbottom \
+        cm 4.4 21.5 $YCM 1 mtop mbot C0 mtop C0 mbottom \
+        cb 13 50.0 [expr {$yb + 7.1}] -1 top bot C1 top C1 bottom \
+        cd 8.5 30.0 [expr {$yb + 4.85}] -1 dtop dbot C1 dtop C1 dbottom] {
         capat $cn $w $d $yc
-        lassign [caphook $w $yc [rz $dt] [rz $db]] yt ybt
+        lassign [caphook $w $yc [rz $dt] [rz $db] $side] yt ybt
         riser [rz $dt] $yt [ty $cht $nt]
         riser [rz $db] $ybt [ty $chb $nb]
     }
