@@ -21,7 +21,7 @@ hold         0 to 27      six 1 pF ``cap_cmim`` side by side, A1 A2 A3 | B1 B2 B
                           shield between ``hold_a`` and ``hold_b``; the rail bus
                           on metal3 under the sheet
 C0           27.5 to 32.3 hold, rail, ``buf_in`` and mux tracks, under a vss
-                          metal5 shield
+                          metal5 shield; the mux boost capacitor over them
 R0           32.8 to 41.2 mux bootstrap, mux switch, trim PMOS, PMOS dummy, NMOS
                           dummy, PMOS switch, NMOS switch, then the rail-side
                           devices of the three bootstraps
@@ -74,9 +74,9 @@ comparator from its schematic:
 =========== ============ ============ ============ =========
 Corner      A holds (mV) B holds (mV) step_mv      Limit
 =========== ============ ============ ============ =========
-tt          0.220        0.221        0.221        0.25
-ss_cold     0.143        0.192        0.192        0.25
-ff_hot      0.238        0.242        0.242        0.25
+tt          0.219        0.218        0.219        0.25
+ss_cold     0.181        0.189        0.189        0.25
+ff_hot      0.235        0.239        0.239        0.25
 =========== ============ ============ ============ =========
 
 On the schematic the same bench gives 0.017 mV at tt.
@@ -91,9 +91,9 @@ the rail to ``hold_a`` capacitance becomes 3.56 fF.
 =========== ================ ================
 Corner      clean (mV)       with fault (mV)
 =========== ================ ================
-tt          0.221            0.454
-ss_cold     0.192            0.358
-ff_hot      0.242            0.497
+tt          0.219            0.453
+ss_cold     0.189            0.396
+ff_hot      0.239            0.494
 =========== ================ ================
 
 The fault check runs the ``hold_step`` row alone on the patched copy and finds it
