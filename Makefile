@@ -122,5 +122,26 @@ $(CROSSING_RUNS):
 		--out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1; \
 	status=$$?; sed "s|^|$$corner $$bench: |" build/crossings/$$corner/$$bench.log; exit $$status
 
+# the rail_shape bench outside CI: PWL rail with its minimum 3, 5 and 7 ns after a rising clk
+# edge and 5 ns after a falling one, 60 and 300 mV deep, at ss_cold and ff_hot, and one tt case
+# with the kit-cell controller (about 25 CPU-minutes); every run finishes before a failed one
+# fails the target
+RAIL_SHAPE_JOBS ?= 2
+RAIL_SHAPE_SIM = signoff sim signoff/horde.toml rail_shape -j $(RAIL_SHAPE_JOBS)
+
+.PHONY: rail-shapes
+
+rail-shapes: build
+	@status=0; \
+	for corner in ss_cold ff_hot; do \
+		$(RAIL_SHAPE_SIM) --corner $$corner --at delay=3,5,7 --at depth=0.06,0.3 \
+			--out build/rail_shapes/$$corner || status=1; \
+		$(RAIL_SHAPE_SIM) --corner $$corner --at fall_edge=1 --at delay=5 --at depth=0.06,0.3 \
+			--out build/rail_shapes/$${corner}_fall || status=1; \
+	done; \
+	$(RAIL_SHAPE_SIM) --corner tt --at delay=5 --at depth=0.3 --at pivots=1 \
+		--out build/rail_shapes/tt || status=1; \
+	exit $$status
+
 clean:
 	rm -rf build

@@ -39,7 +39,8 @@ cbuf_in buf_in vss 90f
 .control
 set num_threads=1
 save v(rail) v(hold_a) v(hold_b) v(track_a) v(vdd)
-tran 10p 110n
+* a 10 ps ceiling spent most of the run on the flat hold intervals
+tran 10p 110n 0 100p
 
 let err_a = abs(v(hold_a) - v(rail))
 let track_a_rel = v(track_a) / v(vdd)
@@ -68,7 +69,10 @@ if abs(step_a) > abs(step_b)
   let mux_step_mv = step_a * 1e3
 end
 
+let pedestal_abs_mv = abs(pedestal_mv)
+
 echo "pedestal_mv = $&pedestal_mv"
+echo "pedestal_abs_mv = $&pedestal_abs_mv"
 echo "settle_ns = $&settle_ns"
 echo "mux_step_mv = $&mux_step_mv"
 .endc

@@ -202,12 +202,16 @@ each named with its bench and corner.
      - Rail shapes with a minimum between samples and a fast recovery are never run.
      - major
      - A PWL-rail case outside CI, reported against the true minimum and the best sample.
-     - Not built yet (``signoff/pending``).
+     - ``make rail-shapes`` (Rail shapes), schematic: every 300 mV shape misses the 8 mV code
+       error against the true minimum (8.91 to 16.97 mV), of which the sampling loss is 6.82
+       to 13.72 mV; against the best sample the code error is 5.45 mV at most. The tt run and
+       one ss_cold run failed in ngspice.
    * - V8
      - The mux charge trims were fitted on the pedestal bench at tt, at nominal matching.
      - minor
      - Pedestal over mismatch.
-     - Not built yet (``signoff/pending``).
+     - Row ``pedestal_mismatch``, 30 samples at tt and 0.955 V, schematic: 0.183 mV for the
+       worst sample against 0.5 mV (``signoff sim``).
    * - V9
      - The rows at ss_cold and ff_hot are judged with the controller in Icarus.
      - major

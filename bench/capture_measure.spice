@@ -1,0 +1,98 @@
+* needs droop_start set, and vdd_h, par_vdd and par_vref in the deck
+save v(rail) v(droop_done) v(ready) v(xdut.hold_a) v(xdut.hold_b) v(xdut.sel_a) i(vdd_h)
++ v(xdut.sample) v(xdut.track_a) v(xdut.track_b)
++ v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(par_vdd) v(par_vref)
+stop when v(ready) > 1.0
+run
+
+let vdd_v = v(par_vdd)[0]
+let vref_v = v(par_vref)[0]
+let half = vdd_v / 2
+
+* a failed meas keeps the value given here, and the check below finds it
+let nomeas = 1e30
+let vpre = nomeas
+let tdone = nomeas
+let tready = nomeas
+let vmin = nomeas
+let tmin = nomeas
+let hold_a = nomeas
+let hold_b = nomeas
+let sel_a = nomeas
+let iavg = nomeas
+let tsample = nomeas
+let hold_a_s = nomeas
+let hold_b_s = nomeas
+let sel_s = nomeas
+let tlast_a = nomeas
+let tlast_b = nomeas
+let hold_a_l = nomeas
+let hold_b_l = nomeas
+
+meas tran vpre find v(rail) at=$&droop_start
+meas tran tdone when v(droop_done)=$&half rise=1
+meas tran tready when v(ready)=$&half rise=1
+meas tran vmin min v(rail) from=$&droop_start to=$&tready
+let vmin_hi = vmin + 1e-6
+meas tran tmin when v(rail)=$&vmin_hi fall=1 from=$&droop_start
+let tdone_hold = tdone + 8.5e-9
+meas tran hold_a find v(xdut.hold_a) at=$&tdone_hold
+meas tran hold_b find v(xdut.hold_b) at=$&tdone_hold
+meas tran sel_a find v(xdut.sel_a) at=$&tdone_hold
+meas tran iavg avg i(vdd_h) from=5n to=$&tready
+
+* the DAC samples where sample falls; the holder's last sample is its last track fall before
+* The held value is read 9 ns after that fall, at the end of its slot, once the
+* comparator's kick has returned; 0.2 to 0.5 ns after the fall the kick is already
+* on the node.
+meas tran tsample when v(xdut.sample)=$&half fall=1 from=$&tdone
+meas tran hold_a_s find v(xdut.hold_a) at=$&tsample
+meas tran hold_b_s find v(xdut.hold_b) at=$&tsample
+meas tran sel_s find v(xdut.sel_a) at=$&tsample
+meas tran tlast_a when v(xdut.track_a)=$&half fall=last from=$&droop_start to=$&tsample
+meas tran tlast_b when v(xdut.track_b)=$&half fall=last from=$&droop_start to=$&tsample
+let tlast_a_l = tlast_a + 9e-9
+let tlast_b_l = tlast_b + 9e-9
+meas tran hold_a_l find v(xdut.hold_a) at=$&tlast_a_l
+meas tran hold_b_l find v(xdut.hold_b) at=$&tlast_b_l
+
+let failed = 0
+foreach name vpre tdone tready vmin tmin hold_a hold_b sel_a iavg tsample hold_a_s hold_b_s sel_s tlast_a tlast_b hold_a_l hold_b_l
+  if $name ge nomeas
+    echo "measurement $name failed, figures withheld"
+    let failed = 1
+  end
+end
+
+* code at the end of the run
+let last = length(v(ready)) - 1
+let code = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half)
+let code = code + 8 * (v(code3)[last] gt half) + 16 * (v(code4)[last] gt half)
+let code = code + 32 * (v(code5)[last] gt half) + 64 * (v(code6)[last] gt half)
+let code = code + 128 * (v(code7)[last] gt half)
+let vcode = (code + 0.5) * vref_v / 256
+
+let held = hold_b
+if sel_a gt half
+  let held = hold_a
+end
+let held_s = hold_b_s
+let held_l = hold_b_l
+if sel_s gt half
+  let held_s = hold_a_s
+  let held_l = hold_a_l
+end
+let droop_mv = (vpre - vmin) * 1000
+let stored_error_mv = abs(held - vmin) * 1000
+let done_delay_ns = (tdone - tmin) * 1e9
+let code_error_mv = abs(vcode - vmin) * 1000
+let idd_avg_ua = -iavg * 1e6
+let stored_signed_mv = (held - vmin) * 1000
+let code_signed_mv = (vcode - vmin) * 1000
+let conversion_error_mv = (vcode - held_s) * 1000
+let hold_loss_mv = (held_s - held_l) * 1000
+
+* minimum after a rising (1) or a falling (0) clk edge
+let phase = tmin - 10e-9 - floor((tmin - 10e-9) / 20e-9) * 20e-9
+let min_after_rising = phase lt 10e-9
+

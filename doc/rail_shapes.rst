@@ -1,0 +1,298 @@
+Rail shapes
+===========
+
+The bench DLDO updates its pass devices on a clock edge, so on the droop bench the rail's
+minimum always falls right after a sample instant and the holder nearly catches it. The
+rail_shape bench (``bench/rail_shape.sp``) drives the rail of the whole circuit from a PWL
+source instead, so that the minimum can lie between two samples and the rail can recover
+fast. It prints the code against the rail's continuous minimum and against the best sample,
+the lowest rail value at the instants that the holder sampled. The difference between the two
+is the sampling loss of the architecture, and what remains is the error of the circuit.
+
+Bench
+-----
+
+The supplies, clock, controls and the ``horde`` instance are those of the droop bench, and
+both decks read the capture measurements from ``bench/capture_measure.spice``. The rail source
+is 1.0 V until 60 ns, falls linearly to ``1.0 - depth`` at the minimum, and recovers linearly
+at ``recovery`` back to 1.0 V. It drives the rail through 0.5 ohm into 1 nF, as in the hold
+bench, which rounds the corner within 0.5 ns. ``trig`` is the 25 mV out-of-regulation flag,
+registered on ``clk`` by a kit flip-flop.
+
+=============== ======= =============================================================
+Parameter       Default Meaning
+=============== ======= =============================================================
+``depth``       0.3     droop of the source, in V
+``delay``       5       time from the clock edge to the source's minimum, in ns
+``fall_edge``   0       0: minimum after the rising edge at 170.05 ns, 1: after the
+                        falling edge at 180.05 ns
+``recovery``    5       recovery slope, in mV/ns
+``pivots``      0       1: tighter pivots for the tt operating point
+                        (``doc/notes/rail_shape_operating_point.rst``)
+=============== ======= =============================================================
+
+The fall takes 113 to 127 ns, about 0.5 mV/ns for a 60 mV droop and 2.5 mV/ns for 300 mV. The
+source impedance shifts the rail's minimum by up to 0.2 ns past the source's.
+
+A sample instant is a mid-swing fall of ``track_a`` or ``track_b`` between the start of the
+droop and ``droop_done``, and the rail is interpolated to it (``bench/best_sample.spice``,
+tested by ``tests/test_best_sample.py``). The track signal falls 0.3 ns (ff_hot) to 0.55 ns
+(ss_cold) after the edge of the bench clock, so ``min_after_sample_ns`` is 0.15 to 0.55 ns
+below ``delay``, and the 3 ns shapes have their minimum 2.5 to 2.9 ns after a sample instant.
+
+====================== ===========================================================
+Figure                 Meaning
+====================== ===========================================================
+rail_min_v             continuous rail minimum
+best_sample_v          lowest rail value at a sample instant
+held_v                 held value at ``droop_done``
+code                   output code, read as ``(code + 0.5) * 4 mV``
+code_error_mv          code against the true minimum, magnitude
+code_error_sample_mv   code against the best sample, magnitude
+code_signed_mv         code minus true minimum
+code_sample_signed_mv  code minus best sample: the circuit's part
+sampling_loss_mv       best sample minus true minimum: the architecture's part
+stored_error_mv        held value against the true minimum, magnitude
+stored_error_sample_mv held value against the best sample, magnitude
+conversion_error_mv    code against the held value at DAC sampling
+min_after_sample_ns    true minimum after the last sample instant before it
+done_delay_ns          ``droop_done`` after the true minimum
+====================== ===========================================================
+
+The signed code error is the sum of the two parts, ``code_signed_mv = sampling_loss_mv +
+code_sample_signed_mv``.
+
+Results
+-------
+
+The figures below are from schematic runs at nominal matching, made by the ``signoff sim``
+lines of ``make rail-shapes`` (no layout is drawn yet). At ss_cold and ff_hot the controller runs
+co-simulated, and a run took 3.3 to 4.0 CPU-minutes (51 CPU-minutes for the first 14 runs). Every shape has a 5 mV/ns recovery. The split columns are
+the architecture's part (sampling loss, best sample minus true minimum) and the circuit's part
+(code minus best sample); they add up to the code minus the true minimum.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 7 8 8 6 8 8 8 8 8 7
+
+   * - Corner
+     - Shape
+     - Minimum after sample (ns)
+     - True minimum (V)
+     - Best sample (V)
+     - Code
+     - Code minus true minimum (mV)
+     - Architecture: sampling loss (mV)
+     - Circuit: code minus best sample (mV)
+     - Held minus best sample (mV)
+     - Held minus true minimum (mV)
+     - ``droop_done`` after minimum (ns)
+
+   * - ss_cold
+     - 60 mV, 3 ns after rising
+     - 2.50
+     - 0.9403
+     - 0.9416
+     - 235
+     - +1.75
+     - 1.32
+     - +0.42
+     - -0.18
+     - +1.14
+     - 37.4
+   * - ss_cold
+     - 60 mV, 5 ns after rising
+     - 4.53
+     - 0.9402
+     - 0.9426
+     - 235
+     - +1.77
+     - 2.36
+     - -0.59
+     - -0.21
+     - +2.15
+     - 35.3
+   * - ss_cold
+     - 60 mV, 7 ns after rising
+     - 6.47
+     - 0.9403
+     - 0.9436
+     - 235
+     - +1.74
+     - 3.31
+     - -1.57
+     - -0.18
+     - +3.14
+     - 33.4
+   * - ss_cold
+     - 300 mV, 3 ns after rising
+     - 2.68
+     - 0.7011
+     - 0.7079
+     - 177
+     - +8.94
+     - 6.82
+     - +2.12
+     - +1.27
+     - +8.08
+     - 37.2
+   * - ss_cold
+     - 300 mV, 5 ns after rising
+     - 4.66
+     - 0.7010
+     - 0.7130
+     - 179
+     - +16.97
+     - 11.93
+     - +5.04
+     - +1.23
+     - +13.16
+     - 35.2
+   * - ss_cold
+     - 300 mV, 7 ns after rising
+     - 6.62
+     - 0.7011
+     - 0.7148
+     - 177
+     - +8.91
+     - 13.72
+     - -4.81
+     - -3.01
+     - +10.71
+     - 43.2
+   * - ss_cold
+     - 60 mV, 5 ns after falling
+     - 4.57
+     - 0.9402
+     - 0.9424
+     - 235
+     - +1.77
+     - 2.19
+     - -0.42
+     - -0.20
+     - +1.99
+     - 35.3
+   * - ff_hot
+     - 60 mV, 3 ns after rising
+     - 2.73
+     - 0.9403
+     - 0.9417
+     - 235
+     - +1.75
+     - 1.44
+     - +0.30
+     - -0.94
+     - +0.50
+     - 37.2
+   * - ff_hot
+     - 60 mV, 5 ns after rising
+     - 4.74
+     - 0.9403
+     - 0.9427
+     - 235
+     - +1.75
+     - 2.46
+     - -0.71
+     - -0.96
+     - +1.49
+     - 35.2
+   * - ff_hot
+     - 60 mV, 7 ns after rising
+     - 6.74
+     - 0.9402
+     - 0.9437
+     - 235
+     - +1.75
+     - 3.44
+     - -1.69
+     - -0.99
+     - +2.45
+     - 33.2
+   * - ff_hot
+     - 300 mV, 3 ns after rising
+     - 2.90
+     - 0.7011
+     - 0.7085
+     - 177
+     - +8.94
+     - 7.42
+     - +1.52
+     - +0.50
+     - +7.92
+     - 37.1
+   * - ff_hot
+     - 300 mV, 5 ns after rising
+     - 4.84
+     - 0.7011
+     - 0.7136
+     - 179
+     - +16.89
+     - 12.44
+     - +4.45
+     - +0.51
+     - +12.95
+     - 35.1
+   * - ff_hot
+     - 300 mV, 7 ns after rising
+     - 6.84
+     - 0.7011
+     - 0.7138
+     - 177
+     - +8.92
+     - 12.76
+     - -3.83
+     - -2.90
+     - +9.86
+     - 43.1
+   * - ff_hot
+     - 60 mV, 5 ns after falling
+     - 4.76
+     - 0.9402
+     - 0.9425
+     - 235
+     - +1.76
+     - 2.27
+     - -0.51
+     - -1.07
+     - +1.20
+     - 35.2
+   * - ff_hot
+     - 300 mV, 5 ns after falling
+     - 4.86
+     - 0.7010
+     - 0.7125
+     - 179
+     - +16.97
+     - 11.51
+     - +5.45
+     - +0.33
+     - +11.84
+     - 35.1
+
+Misses and failed runs
+----------------------
+
+The code error limit of the specification, 8 mV against the true minimum, is missed by every
+300 mV shape: 8.94, 16.97 and 8.91 mV at 3, 5 and 7 ns after a rising edge at ss_cold, 8.94,
+16.89 and 8.92 mV at ff_hot, and 16.97 mV 5 ns after a falling edge at ff_hot. The sampling
+loss alone is 6.82 to 13.72 mV of it. Against the best sample the code error is 5.45 mV at
+most, within the limit.
+
+The stored-error limit, 3 mV against the true minimum, is missed by every 300 mV shape (7.92
+to 13.16 mV) and by the 60 mV shape 7 ns after a rising edge at ss_cold (3.14 mV). Against the
+best sample the held value is within 1.3 mV, except on the 5 mV/ns recovery: 7 ns after a
+rising edge at 300 mV it lies 3.01 mV (ss_cold) and 2.90 mV (ff_hot) below the best sample,
+because the holder caught the rail about 0.6 ns before the mid-swing fall of its track signal.
+That part is the circuit's, and at ss_cold it alone exceeds the 3 mV of the limit.
+
+The 300 mV shape 5 ns after a falling edge at ss_cold stopped in ngspice with "timestep too
+small" at 325.7 ns, during the conversion, and has no figures. The tt run (5 ns after a rising
+edge, 300 mV, kit-cell controller) failed its operating point after gmin stepping, source
+stepping and the transient fallback, and has no figures either. Both are failures of the
+target, not skipped cases.
+
+A 10 ns sampler loses the fall slope times the time from the last sample to the minimum, or
+the recovery slope times the time to the next sample, whichever is less. At 2.5 mV/ns down and
+5 mV/ns up that is 12 to 14 mV near the middle of the slot, so the specification's 8 mV
+against the continuous minimum cannot hold on such a rail whatever the circuit does. The 60 mV
+shapes lose 1.3 to 3.4 mV, and their code error stays at 1.74 to 1.77 mV.

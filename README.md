@@ -59,6 +59,10 @@ droop bench's own figures come from `signoff sim` runs of the same blocks.
 The offset sigma spans both modes and both common modes (capture pair 2.20 and 2.56 mV, SAR
 pair 1.91 and 2.76 mV at 0.65 and 1.0 V).
 
+The row `pedestal_mismatch` (pedestal after dummy cancellation over 30 mismatch samples at tt and
+0.955 V, limit 0.5 mV) came after that run. Its `signoff sim` gave 0.183 mV for the worst sample
+(sigma 0.018 mV), schematic, in 5.3 CPU-minutes.
+
 Own figures of the droop bench, 10/30/60 mA:
 
 | Figure | tt | ss_cold | ff_hot |
@@ -99,7 +103,8 @@ Capture a droop at the typical corner and print the code beside the rail's true 
 Outside CI, `make views CORNER=ss_cold` runs the 60 mA case with both controller views, and
 `make rail` runs the bench DLDO alone at every corner and step (a tuning bench), and
 `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges (`doc/crossings.rst`, 84 CPU-minutes).
+ranges (`doc/crossings.rst`, 84 CPU-minutes), and `make rail-shapes` drives the whole circuit
+from a PWL rail with its minimum between samples (`doc/rail_shapes.rst`).
 
 Build everything from source and run every test and the sign-off:
 
