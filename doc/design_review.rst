@@ -204,8 +204,8 @@ each named with its bench and corner.
      - A PWL-rail case outside CI, reported against the true minimum and the best sample.
      - ``make rail-shapes`` (Rail shapes), schematic: every 300 mV shape misses the 8 mV code
        error against the true minimum (8.91 to 16.97 mV), of which the sampling loss is 6.82
-       to 13.72 mV; against the best sample the code error is 5.45 mV at most. The tt run and
-       one ss_cold run failed in ngspice.
+       to 13.72 mV; against the best sample the code error is 5.45 mV at most. One ss_cold
+       run failed in ngspice.
    * - V8
      - The mux charge trims were fitted on the pedestal bench at tt, at nominal matching.
      - minor

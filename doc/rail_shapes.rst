@@ -16,8 +16,10 @@ The supplies, clock, controls and the ``horde`` instance are those of the droop 
 both decks read the capture measurements from ``bench/capture_measure.spice``. The rail source
 is 1.0 V until 60 ns, falls linearly to ``1.0 - depth`` at the minimum, and recovers linearly
 at ``recovery`` back to 1.0 V. It drives the rail through 0.5 ohm into 1 nF, as in the hold
-bench, which rounds the corner within 0.5 ns. ``trig`` is the 25 mV out-of-regulation flag,
-registered on ``clk`` by a kit flip-flop.
+bench, which rounds the corner within 0.5 ns. The source resistance and the decoupling are
+board-level parts with no kit device, so they are plain elements; the clock, the controls and
+``trig`` go through kit cells. ``trig`` is the 25 mV out-of-regulation flag, registered on
+``clk`` by a kit flip-flop.
 
 =============== ======= =============================================================
 Parameter       Default Meaning
@@ -65,11 +67,13 @@ code_sample_signed_mv``.
 Results
 -------
 
-The figures below are from schematic runs at nominal matching, made by the ``signoff sim``
-lines of ``make rail-shapes`` (no layout is drawn yet). At ss_cold and ff_hot the controller runs
-co-simulated, and a run took 3.3 to 4.0 CPU-minutes (51 CPU-minutes for the first 14 runs). Every shape has a 5 mV/ns recovery. The split columns are
-the architecture's part (sampling loss, best sample minus true minimum) and the circuit's part
-(code minus best sample); they add up to the code minus the true minimum.
+The figures below are from schematic runs at nominal matching (no layout is drawn yet), made
+by the ``signoff sim`` lines of ``make rail-shapes`` with the benches of commit 22d9c8b. At
+ss_cold and ff_hot the controller runs co-simulated, and a run took 3.3 to 4.0 CPU-minutes.
+At tt the controller is kit-cell transistors, the run has ``pivots`` = 1, and it took 15.4
+CPU-minutes. Every shape has a 5 mV/ns recovery. The split columns are the architecture's part
+(sampling loss, best sample minus true minimum) and the circuit's part (code minus best
+sample), and they add up to the code minus the true minimum.
 
 .. list-table::
    :header-rows: 1
@@ -268,28 +272,39 @@ the architecture's part (sampling loss, best sample minus true minimum) and the 
      - +0.33
      - +11.84
      - 35.1
+   * - tt
+     - 300 mV, 5 ns after rising
+     - 4.84
+     - 0.7011
+     - 0.7132
+     - 178
+     - +12.90
+     - 12.11
+     - +0.79
+     - +0.81
+     - +12.92
+     - 35.3
 
 Misses and failed runs
 ----------------------
 
 The code error limit of the specification, 8 mV against the true minimum, is missed by every
 300 mV shape: 8.94, 16.97 and 8.91 mV at 3, 5 and 7 ns after a rising edge at ss_cold, 8.94,
-16.89 and 8.92 mV at ff_hot, and 16.97 mV 5 ns after a falling edge at ff_hot. The sampling
-loss alone is 6.82 to 13.72 mV of it. Against the best sample the code error is 5.45 mV at
-most, within the limit.
+16.89 and 8.92 mV at ff_hot, 16.97 mV 5 ns after a falling edge at ff_hot, and 12.90 mV 5 ns
+after a rising edge at tt. The sampling loss alone is 6.82 to 13.72 mV of it. Against the best
+sample the code error is 5.45 mV at most, within the limit.
 
 The stored-error limit, 3 mV against the true minimum, is missed by every 300 mV shape (7.92
-to 13.16 mV) and by the 60 mV shape 7 ns after a rising edge at ss_cold (3.14 mV). Against the
-best sample the held value is within 1.3 mV, except on the 5 mV/ns recovery: 7 ns after a
-rising edge at 300 mV it lies 3.01 mV (ss_cold) and 2.90 mV (ff_hot) below the best sample,
-because the holder caught the rail about 0.6 ns before the mid-swing fall of its track signal.
-That part is the circuit's, and at ss_cold it alone exceeds the 3 mV of the limit.
+to 13.16 mV, 12.92 mV at tt) and by the 60 mV shape 7 ns after a rising edge at ss_cold
+(3.14 mV). Against the best sample the held value is within 1.3 mV, except on the 5 mV/ns
+recovery: 7 ns after a rising edge at 300 mV it lies 3.01 mV (ss_cold) and 2.90 mV (ff_hot)
+below the best sample, because the holder caught the rail about 0.6 ns before the mid-swing
+fall of its track signal. That part is the circuit's, and at ss_cold it alone reaches 3.01 mV
+against the 3 mV of the limit.
 
 The 300 mV shape 5 ns after a falling edge at ss_cold stopped in ngspice with "timestep too
-small" at 325.7 ns, during the conversion, and has no figures. The tt run (5 ns after a rising
-edge, 300 mV, kit-cell controller) failed its operating point after gmin stepping, source
-stepping and the transient fallback, and has no figures either. Both are failures of the
-target, not skipped cases.
+small" at 325.7 ns, during the conversion, and has no figures. It is a failure of the target,
+not a skipped case. With ``pivots`` = 1 its operating point fails.
 
 A 10 ns sampler loses the fall slope times the time from the last sample to the minimum, or
 the recovery slope times the time to the next sample, whichever is less. At 2.5 mV/ns down and

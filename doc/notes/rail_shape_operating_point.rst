@@ -16,3 +16,4 @@ At tt, with the kit-cell controller, the operating point then failed the same wa
 parameter ``pivots`` = 1 sets ``pivtol=1e-18 pivrel=1e-5 itl1=500`` before the run, and the
 tt operating point converges with it by dynamic gmin stepping (43 s, op alone). ``make
 rail-shapes`` sets it for the tt run only; ss_cold and ff_hot run with the default pivots.
+At ss_cold the same options fail the operating point (300 mV, 5 ns after a falling edge).
