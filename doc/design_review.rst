@@ -216,9 +216,9 @@ each named with its bench and corner.
      - The rows at ss_cold and ff_hot are judged with the controller in Icarus.
      - major
      - The 60 mA case run with both views at each corner outside CI (``make views``).
-     - Before the comparator, buffer and bench DLDO of this landing: codes 166 and 167 at
-       ss_cold, 159 and 158 at ff_hot (transistor and co-simulated controller), done delay
-       within 0.4 ns. Not rerun on the present circuit yet.
+     - ``make views`` at each corner, schematic, 60 mA: codes 164/164 (tt), 165/165
+       (ss_cold) and 164/165 (ff_hot), kit-cell against co-simulated controller; stored
+       error within 0.04 mV and done delay within 0.4 ns (``doc/notes/controller_views.rst``).
    * - V10
      - The comparator's kick differs between the holder, which carries the mux and the buffer
        input, and the fresh sample, so a decision at equal rail levels is biased.
