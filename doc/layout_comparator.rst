@@ -19,7 +19,8 @@ inputs       0.25 to 2.35   Metal2 tracks ``hold_a``, ``hold_b``, ``top``, ``top
 pairs        2.75 to 8.3    both input pairs, eight 10 um halves in one row; taps at the ends
 channel 1    8.75 to 18.05  pair sources, then the four pair drains, each between two ``vss``
                             tracks
-mode row     18.15 to 20.7  series switches, mode devices, tail on the axis; PMOS switches
+mode row     18.15 to 20.7  series switches, mode devices, tail on the axis (its ``vss``
+                            strip ends on the top ``vss`` track of channel 1); PMOS switches
                             and the drain, ``int`` and source resets in a well at each end
 channel 2    21.15 to 26.85 tail, ``vdd``, ``sar_n``, ``sar_p``, ``cmp_clk``, ``vdd``,
                             ``int_p`` and ``int_n`` on one level
@@ -81,7 +82,8 @@ Wiring capacitance
 
 Extracted wiring capacitance (``signoff extract``, Magic, capacitance only),
 each net to all others; the devices' own junctions not included. Total wiring
-161.5 fF (``comparator.wiring_fF``).
+161.7 fF (``comparator.wiring_fF``, ``signoff run signoff/core.toml --only
+drc,lvs,pex``).
 
 ============ ======== ============ ========
 Net          fF       Net          fF
@@ -98,11 +100,14 @@ Coupling of the latch nodes: ``lat_p`` to ``lat_n`` 2.73 fF; ``lat_p`` to
 1.68 fF. ``int_p`` and ``int_n`` see 0.64 fF each from ``cmp_clk``. The SAR
 pair's drains differ most: ``drain_bp`` couples 0.35 fF more to ``drain_ap``
 than ``drain_bn`` to ``drain_an``, because the switch stubs of ``drain_bp``
-run beside those of ``drain_ap`` down to a lower track.
+run beside those of ``drain_ap`` down to a lower track, and ``in_bp`` stands
+beside ``in_an`` in the pair row (cause and the coupling that would cancel it
+in ``doc/notes``, comparator decision time at ss, -40 C).
 
-Offset without mismatch (offset bench, tt, ``--samples 0``): extracted
--0.01 mV for the capture pair at vcm 0.65 and 1.0 V, +0.55 and +0.66 mV for the
-SAR pair; the schematic 0.01 mV or less for both.
+Offset without mismatch (offset bench, tt, ``--samples 0``, tail 2.5/1 um):
+extracted -0.01 mV for the capture pair at vcm 0.65 and 1.0 V, +0.60 and
++0.74 mV for the SAR pair; with the 1.75/1 um tail +0.55 and +0.66 mV. The
+schematic keeps 0.01 mV or less for both.
 
 Decision time
 -------------
@@ -113,49 +118,59 @@ Row ``decision_time`` of ``signoff/core.toml``, bench ``bench/decision.sp``:
 hold and 2 pF array capacitors; ``out`` and ``valid`` loaded by capture_timing's
 gates. Worst of eight decisions, ns.
 
-======== ========= ================ =========
-Corner   vcm (V)   Extracted layout Schematic
-======== ========= ================ =========
-tt       0.65      2.20             1.75
-tt       1.0       2.26             1.86
-ss_cold  0.65      2.53             2.01
-ss_cold  1.0       2.68             2.23
-ff_hot   0.65      2.08             1.65
-ff_hot   1.0       2.09             1.70
-======== ========= ================ =========
+======== ========= ========= ========== ========== =========
+Corner   vcm (V)   capture   SAR +1 mV  SAR -1 mV  Schematic
+======== ========= ========= ========== ========== =========
+tt       0.65      1.79      1.88       1.74       1.51
+tt       1.0       1.83      1.95       1.77       1.61
+ss_cold  0.65      2.12      2.20       2.05       1.76
+ss_cold  1.0       2.24      2.35       2.15       1.95
+ff_hot   0.65      1.66      1.78       1.59       1.41
+ff_hot   1.0       1.66      1.82       1.58       1.47
+======== ========= ========= ========== ========== =========
 
-The row's 2.5 ns holds at tt and ff_hot and is missed at ss_cold. The worst
-decision there is the SAR pair's at +1 mV (2.68 ns against 2.48 ns at -1 mV);
-the capture pair takes 2.45 ns at 0.65 V and 2.57 ns at 1.0 V for either sign.
-In scratch runs of the same deck at ss_cold, 1.0 V, an earlier extraction of
-this layout with all its wiring capacitors removed decided in 2.05 ns; with
-those of one group of nets removed (pair drains, pair sources, latch sources,
-latch nodes or the SR latch nets) it still took 2.53 to 2.74 ns, so no single
-net carries the difference.
+Extracted layout, tail 2.5/1 um (``signoff sim signoff/core.toml decision
+--corner tt,ss_cold,ff_hot``; the schematic column with ``--schematic``).
+The row's 2.5 ns holds at every corner, 2.35 ns at worst, the SAR pair's
++1 mV decision at ss_cold, vcm 1.0, which its offset slows by 0.2 ns against
+-1 mV. With the 1.75/1 um tail the same layout took 2.53 and 2.68 ns at
+ss_cold; its wiring's delay is spread over every stage, and the attempts to
+cut it in the layout are in ``doc/notes`` (comparator decision time at
+ss, -40 C).
 
 Benches of signoff/horde.toml
 -----------------------------
 
 ``signoff/horde.toml`` simulates the extracted comparator in every bench that
-holds it. At tt, against the schematic:
+holds it. At tt; the last two columns are the block with the 1.75/1 um tail,
+before the tail was widened:
 
-==================================== ================ =========
-Figure                               Extracted layout Schematic
-==================================== ================ =========
-offset sigma, 5 samples, capture,    1.05, 1.10       0.99, 2.05
+==================================== ============ ============ =========
+Figure                               Extracted,   Extracted,   Schematic,
+                                     2.5 um tail  1.75 um tail 1.75 um
+                                                               tail
+==================================== ============ ============ =========
+offset sigma, capture,               2.25, 2.90   1.05, 1.10   0.99, 2.05
 vcm 0.65, 1.0 (mV)
-offset sigma, 5 samples, SAR,        2.12, 2.24       2.02, 2.51
+offset sigma, SAR,                   1.69, 2.09   2.12, 2.24   2.02, 2.51
 vcm 0.65, 1.0 (mV)
-offset bench decision_ns, worst      2.07             1.82
-cmp_idd_ua at vcm 0.65, 1.0          38.6, 44.8       34.3, 40.9
-slot: slot_errors, slot_cases        1, 8             0, 8
-slot: bias_errors                    2                0
-slot: cmp_ns, update_ns              0.486, 3.181     0.473, 3.173
-slot: idd_ua                         99.5             93.2
-==================================== ================ =========
+offset samples                       10           5            5
+offset bench decision_ns, worst      1.80         2.07         1.82
+cmp_idd_ua at vcm 0.65, 1.0          40.6, 47.3   38.6, 44.8   34.3, 40.9
+slot: slot_errors, slot_cases        0, 8         1, 8         0, 8
+slot: bias_errors                    0            2            0
+slot: decision_bias_mv               +0.475
+slot: cmp_ns, update_ns              0.492, 3.172 0.486, 3.181 0.473, 3.173
+slot: idd_ua                         102.9        99.5         93.2
+==================================== ============ ============ =========
 
-Five samples give the sigma only roughly; the layout draws each half of an
+Runs of the first column: ``signoff sim signoff/horde.toml offset --corner tt
+--samples 10 --at sar=0,1 --at vcm=0.65,1.0`` (sigma and the worst
+decision_ns), the same with ``--samples 0`` (cmp_idd_ua, nominal, sar 0), and
+``signoff sim signoff/horde.toml slot --corner tt``. Ten samples give the
+sigma only roughly, five more roughly still; the layout draws each half of an
 input device on its own, so a sample of the layout is not the same draw as
-the schematic's sample of that number. The slot error is slot 12, hold nodes
-0.71 mV apart near 0.785 V: the holder is chosen right but ``higher`` is
-wrong.
+the schematic's sample of that number. With the 1.75/1 um tail the slot
+error was slot 12, hold nodes 0.71 mV apart near 0.785 V: the holder was
+chosen right but ``higher`` was wrong; with the 2.5/1 um tail every slot
+holds.

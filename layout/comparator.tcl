@@ -286,9 +286,11 @@ foreach side {-1 1} {
 # mode, tail and series switches
 # Switch gates go up at their outer strip, which goes down, so the drain
 # stub up to the latch node passes no gate via.
-dev mtail sg13_lv_nmos 1.75 1 1 0 $ye2 n {tail vss} cmp_clk
+dev mtail sg13_lv_nmos 2.5 1 1 0 $ye2 n {tail vss} cmp_clk
 up mtail 0 tail $c2(tail)
 down mtail 1 vss $c1(vss)
+# the strip ends on the vss track; pad the short m4 stub to its minimum area
+vwire metal4 vss [sx mtail 1] [expr {$c1(vss) - 0.15}] [expr {$c1(vss) + 0.15}]
 gate mtail cmp_clk $c2(cmp_clk) 0
 foreach side {-1 1} {
     tap tap2_$side p [expr {$side * 1.5}] [expr {$ye2 - 2.0}] [expr {$ye2 - 0.5}] vss

@@ -9,7 +9,10 @@ xsar_p sar_p sar_n vdd vss sg13g2_inv_1
 * mode the pair then lifts its own source and keeps its drains above triode
 * while the latch regenerates; with a strong tail the drains collapsed first
 * and the latch alone made the decision.
-xmtail tail cmp_clk vss vss sg13_lv_nmos w=1.75u l=1u ng=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u $ limits the pair current at 1.0 V common mode
+* 2.5 um wide, not 1.75 um: the drawn block's wiring slowed the decision at
+* ss, -40 C by 0.45 ns, spread over every node; offset sigma stays at 2.9 mV
+* or less.
+xmtail tail cmp_clk vss vss sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u $ limits the pair current at 1.0 V common mode
 xmmode_a src_a sar_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ small drop beside the tail, off when idle
 xmmode_b src_b sar_p tail vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
