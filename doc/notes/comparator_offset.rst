@@ -76,7 +76,9 @@ old deck's wrong-sign cases at 1.0 V came from the same collapse.
 Design
 ------
 
-The tail is a 1.75/1 um NMOS. With its gate at the clock level it acts as a
+The tail was a 1.75/1 um NMOS when these figures were made; the drawn
+comparator widened it to 2.5/1 um for its decision time
+(``doc/notes/comparator_decision_time.rst``). With its gate at the clock level it acts as a
 resistor of a few kohm, so at 1.0 V common mode the pair lifts its own source
 (0.27 V at the decision instead of 0.04 V) and stays in saturation while the
 latch regenerates. The mode switches beside it are 4/0.13 um. The latch NMOS
