@@ -10,12 +10,13 @@ edge, which faces the sample-and-hold.
 Floorplan
 ---------
 
-From south to north, x from -18.8 to 18.8 um, y from 0.25 to 46.35 um:
+From south to north, x from -18.8 to 18.8 um, y from -0.95 to 46.35 um:
 
 ============ ============== ==============================================================
 Band         y (um)         Contents
 ============ ============== ==============================================================
-inputs       0.25 to 2.35   Metal2 tracks ``hold_a``, ``hold_b``, ``top``, ``top_ref``
+inputs       -0.95 to 2.35  Metal2 tracks ``hold_a``, ``vss``, ``hold_b``, ``vss``, ``top``,
+                            ``top_ref``
 pairs        2.75 to 8.3    both input pairs, eight 10 um halves in one row; taps at the ends
 channel 1    8.75 to 18.05  pair sources, then the four pair drains, each between two ``vss``
                             tracks
@@ -44,8 +45,8 @@ with every supply track the full width.
 ========= ====== ============================================
 Port      Layer  Place
 ========= ====== ============================================
-hold_a    Metal2 south edge, y 0.4
-hold_b    Metal2 south edge, y 1.0
+hold_a    Metal2 south edge, y -0.8
+hold_b    Metal2 south edge, y 0.4
 top       Metal2 south edge, y 1.6
 top_ref   Metal2 south edge, y 2.2
 cmp_clk   Metal3 west end of its track, y 24.9
@@ -56,7 +57,15 @@ vss       Metal4 west rail
 vdd       Metal4 east rail
 ========= ====== ============================================
 
-Area: 1733.4 um2 (37.6 by 46.1 um), signoff ``comparator.area_um2``.
+Area: 1778.5 um2 (37.6 by 47.3 um), signoff ``comparator.area_um2``.
+
+The ``vss`` tracks between ``hold_a`` and ``hold_b`` and between ``hold_b`` and ``top``
+came with the hold-step row of the sample-and-hold: while one branch holds, the other
+tracks the rail, and the two input tracks side by side held 3.4 fF between the hold
+nodes, which moved the holder 0.39 mV more on a 350 mV recovery. With the shields the
+extraction holds 0.13 fF (``signoff extract signoff/core.toml comparator``), and
+``decision_time`` stays at 2.35 ns worst, ss_cold, vcm 1.0 (``signoff sim
+signoff/core.toml decision``, three corners, extracted).
 
 Common centroid
 ---------------

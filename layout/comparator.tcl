@@ -235,7 +235,11 @@ proc levels {arr y0 names} {
     }
     return [expr {$y - $::pitch}]
 }
-set yin {0.4 1.0 1.6 2.2}
+# hold_a and hold_b with a vss track between them and beside top: while one
+# branch holds, the other tracks the rail, and 3.4 fF between side-by-side
+# input tracks moved the holder 0.4 mV on a 350 mV recovery
+set yin {-0.8 0.4 1.6 2.2}
+set yshield {-0.2 1.0}
 set ye1 2.75
 # sources below the drains, so no source stub crosses a drain track; each
 # drain between two vss tracks. Every drain then crosses each other drain's
@@ -424,7 +428,7 @@ set xvalid [pin_up xvalid_buf 1.105 0.85 valid $ytop 0]
 trunk sar_n [expr {-8.64 + 0.97}] [list $c3(a) $c2(sar_n)]
 
 # supplies: m4 rails at both sides, kit cell rails brought out to them
-trunk vss [expr {-$xrail}] [list {*}$c1(shield) $c1(vss) $c3(vss) $c3(shield) $ys {*}$c4(shield)]
+trunk vss [expr {-$xrail}] [list {*}$yshield {*}$c1(shield) $c1(vss) $c3(vss) $c3(shield) $ys {*}$c4(shield)]
 trunk vdd $xrail [list $c2(vdd) $c2(shield) $c3(vdd) [expr {$ys + 3.78}]]
 
 rect metal1 [expr {-$xrail - 0.2}] [expr {$ys - 0.22}] -8.64 [expr {$ys + 0.22}] vss
@@ -462,6 +466,10 @@ foreach key [array names ::track] {
 # input tracks run the full pair width
 foreach net {hold_a hold_b top top_ref} y $yin {
     hwire metal2 $net $y -10.7 10.7
+}
+foreach y $yshield {
+    hwire metal2 vss $y [expr {-$xrail}] 10.7
+    via 2 vss [expr {-$xrail}] $y
 }
 
 # own check: shapes of different nets closer than the layer's spacing
