@@ -76,6 +76,7 @@ set G(p_0p5_0p13) {sd 0.255 m2lo -0.060 m2hi 0.380 gy -0.440 ghw 0.100 m1lo -0.0
 set G(p_0p15_0p5) {sd 0.470 m2lo 0.015 m2hi 0.305 gy -0.265 ghw 0.140 m1lo 0.055 m1hi 0.265 m1x 0.620 rx 1.060 ry 0.845 bx 1.440 by 1.225}
 set G(p_0p15_0p13) {sd 0.285 m2lo 0.055 m2hi 0.345 gy -0.300 ghw 0.100 m1lo 0.095 m1hi 0.305 m1x 0.435 rx 0.875 ry 0.880 bx 1.255 by 1.260}
 set G(p_0p46_0p5) {sd 0.440 m2lo -0.040 m2hi 0.360 gy -0.420 ghw 0.140 m1lo 0.000 m1hi 0.320 m1x 0.590 rx 1.030 ry 0.960 bx 1.410 by 1.340}
+set G(p_3p75_0p5) {sd 0.440 m2lo -1.685 m2hi 2.005 gy -2.065 ghw 0.140 m1lo -1.645 m1hi 1.965 m1x 0.590 rx 1.030 ry 2.605 bx 1.410 by 2.985}
 
 set M1ONLY {mn_sw mp_sw}
 
@@ -358,15 +359,15 @@ set R0DEVS {
     {mn_pcm n 0.3 0.13 n}
     {mp_tgm p 0.3 0.13 mtop S}
     {mp_ctm p 0.15 0.5 mtop D}
-    {mn_mx n 0.3 0.13 n}
-    {mp_cc p 0.46 0.5 p}
+    {mn_mx n 0.5 0.13 n}
+    {mp_cc p 3.75 0.5 p}
     {mp_dm p 0.5 0.5 p}
     {mn_dm n 2.75 0.13 n}
     {mp_sw p 1 0.5 p}
     {mn_sw n 5.5 0.13 n}
     {mn_ind n 1.5 0.13 n}
-    {mn_indd n 0.5 0.13 n}
-    {mn_indf n 0.3 0.13 n}
+    {mn_indd n 1.5 0.13 n}
+    {mn_indf n 1 0.13 n}
 }
 # R1: dummy, switch and window bootstraps, each with its gate devices nearest
 # the device it drives in R0
@@ -388,7 +389,7 @@ set R1DEVS {
     {mn_cbl n 1 0.13 n S}
     {mn_plf n 0.5 0.13 n S}
     {mn_pcf n 0.5 0.13 n}
-    {mp_tgf p 0.5 0.13 ftop S}
+    {mp_tgf p 1 0.13 ftop S}
     {mp_ctf p 0.3 0.13 ftop D}
     {mp_pxf p 0.3 0.13 p S}
     {mn_pxf n 0.3 0.13 n}
@@ -529,14 +530,15 @@ set YCM [expr {$CAPH + 3.6}]
 set CAPD 3.0
 
 # capacitors: centre d, centre y; hookups below the bottom edge
-proc capat {name w d yc} {
+proc capat {name w d yc {l ""}} {
     global SG SFX
+    if {$l eq ""} { set l $w }
     set inst ${name}_$SFX
     box 0 0 0 0
     if {$w < 2} {
-        magic::gencell sg13g2::cap_cmim $inst w $w l $w wmin 1.14 lmin 1.14 cap_surround 0
+        magic::gencell sg13g2::cap_cmim $inst w $w l $l wmin 1.14 lmin 1.14 cap_surround 0
     } else {
-        magic::gencell sg13g2::cap_cmim $inst w $w l $w
+        magic::gencell sg13g2::cap_cmim $inst w $w l $l
     }
     select cell $inst
     set b [box values]
@@ -547,15 +549,16 @@ proc capat {name w d yc} {
     select clear
 }
 
-# bottom plate tab with via4 at dbot, top plate hop at dtop; returns their heights
-proc caphook {w yc dtop dbot {side -1}} {
-    set yedge [expr {$yc + $side * ($w / 2.0 + 0.6)}]
+# bottom plate tab with via4 at dbot, top plate hop at dtop, h the plate's height;
+# returns their heights
+proc caphook {h yc dtop dbot {side -1}} {
+    set yedge [expr {$yc + $side * ($h / 2.0 + 0.6)}]
     R m5 [expr {$dbot - 0.3}] [expr {$yedge + $side * 0.55}] [expr {$dbot + 0.3}] [expr {$yedge - $side * 0.1}]
     set ytab [expr {$yedge + $side * 0.35}]
     V via4 $dbot $ytab
     set yh [expr {$yedge + $side * 1.2}]
     TOPHOP $dtop $yh
-    R m6 [expr {$dtop - 0.82}] $yh [expr {$dtop + 0.82}] [expr {$yc + $side * ($w / 2.0 - 0.5)}]
+    R m6 [expr {$dtop - 0.82}] $yh [expr {$dtop + 0.82}] [expr {$yc + $side * ($h / 2.0 - 0.5)}]
     return [list $yh $ytab]
 }
 
@@ -611,8 +614,8 @@ proc branch {sg sfx} {
 
     # vss metal5 over C0 shields its tracks from the hold plates' edge; open only
     # where the hold node rises to the trim capacitor
-    R m5 0 $CAPH 18.2 [expr {$CAPH + 6.0}]
-    R m5 24.8 $CAPH [expr {[rz hold] - 1.3}] [expr {$CAPH + 6.0}]
+    R m5 0 $CAPH 15.4 [expr {$CAPH + 6.0}]
+    R m5 27.6 $CAPH [expr {[rz hold] - 1.3}] [expr {$CAPH + 6.0}]
     R m5 [expr {[rz cc] + 1.3}] $CAPH [expr {$CAPD + 83.0}] [expr {$CAPH + 6.0}]
 
     # hold node up to C0, and the mux charge trim above it
@@ -620,9 +623,9 @@ proc branch {sg sfx} {
     TOPHOP [rz hold] $yh
     R m6 [expr {[rz hold] - 0.82}] 25.0 [expr {[rz hold] + 0.82}] $yh
     riser [rz hold] [expr {$yh - 0.3}] [ty C0 hold]
-    set dcc [expr {[rz cc] - 1.55}]
+    set dcc [expr {[rz cc] - 2.3}]
     set ycc 29.9
-    capat cc 1.22 $dcc $ycc
+    capat cc 2.7 $dcc $ycc
     R m6 [expr {[rz hold] - 0.82}] 24.56 [expr {$dcc + 0.82}] [expr {$ycc + 0.82}]
     R m5 [expr {$dcc + 1.0}] [expr {$ycc - 0.3}] [expr {[rz cc] + 0.3}] [expr {$ycc + 0.3}]
     V via4 [rz cc] $ycc
@@ -631,13 +634,14 @@ proc branch {sg sfx} {
     # bootstrap capacitors over R1 and C2, hooked from below; the mux one over C0,
     # hooked from above, keeps its bottom plate net short
     set yb [expr {[dict get $ROW(R1) y] + 2.0}]
-    foreach {cn w d yc side dt db cht nt chb nb} [list \
-        cf 4.4 72.0 [expr {$yb + 2.8}] -1 ftop fbot C1 ftop C1 fbottom \
-        cm 4.4 21.5 $YCM 1 mtop mbot C0 mtop C0 mbottom \
-        cb 13 50.0 [expr {$yb + 7.1}] -1 top bot C1 top C1 bottom \
-        cd 8.5 30.0 [expr {$yb + 4.85}] -1 dtop dbot C1 dtop C1 dbottom] {
-        capat $cn $w $d $yc
-        lassign [caphook $w $yc [rz $dt] [rz $db] $side] yt ybt
+    # the lower edges stay where the 4.4, 4.4, 13 and 8.5 um plates had them
+    foreach {cn w l d yc side dt db cht nt chb nb} [list \
+        cf 8 8 72.0 [expr {$yb + 4.6}] -1 ftop fbot C1 ftop C1 fbottom \
+        cm 10 6.4 21.5 [expr {$YCM + 1.0}] 1 mtop mbot C0 mtop C0 mbottom \
+        cb 15 15 50.0 [expr {$yb + 8.1}] -1 top bot C1 top C1 bottom \
+        cd 10 10 30.0 [expr {$yb + 5.6}] -1 dtop dbot C1 dtop C1 dbottom] {
+        capat $cn $w $d $yc $l
+        lassign [caphook $l $yc [rz $dt] [rz $db] $side] yt ybt
         riser [rz $dt] $yt [ty $cht $nt]
         riser [rz $db] $ybt [ty $chb $nb]
     }

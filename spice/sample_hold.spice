@@ -26,7 +26,7 @@ xch2_a hold_a vss cap_cmim w=25.8u l=25.8u
 xch3_a hold_a vss cap_cmim w=25.8u l=25.8u
 
 * branch a switch bootstrap
-xcb_a top_a bottom_a cap_cmim w=13u l=13u $ ten times the gate load
+xcb_a top_a bottom_a cap_cmim w=15u l=15u $ ten times the gate load with its wiring
 xmp_ct_a top_a gate_a vdd top_a sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ recharges in the shortest hold
 xmp_tg_a gate_a pass_a top_a top_a sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ gate up in 0.3 ns at ss_cold
 xmn_ind_a rail gate_a bottom_a vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ bottom plate to the rail in 20 ps
@@ -43,10 +43,10 @@ xmn_pl_a casc_a held_a vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.
 * Its off devices have their sources on phase lines that are high while it floats,
 * to keep the hot leakage of the floating plate low, so each gate line must fall
 * before its source line rises.
-xcd_a dtop_a dbottom_a cap_cmim w=8.5u l=8.5u $ same boost ratio as the switch
+xcd_a dtop_a dbottom_a cap_cmim w=10u l=10u $ boost ratio near the switch's with its wiring
 xmp_ctd_a dtop_a dgate_a vdd dtop_a sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, leaks the floating top least
 xmp_tgd_a dgate_a dpass_a dtop_a dtop_a sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ dummy on within 0.45 ns at ss_cold
-xmn_indd_a rail fgate_a dbottom_a vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bottom plate to the rail within the window
+xmn_indd_a rail fgate_a dbottom_a vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ bottom plate and its 18 fF of wiring to the rail within the window
 xmn_cbd_a dbottom_a release_a dummy_source_a vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds the bottom while the top charges the gate
 xmn_pxd_a dpass_a dummy_on_a dbottom_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ control only
 xmp_pxd_a dpass_a dummy_pullup_off_a dummy_off_a vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -54,10 +54,10 @@ xmn_pcd_a dgate_a vdd dcasc_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 xmn_pld_a dcasc_a trk_a dummy_source_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * branch a window bootstrap
-xcf_a ftop_a fbottom_a cap_cmim w=4.4u l=4.4u $ ten times its load
+xcf_a ftop_a fbottom_a cap_cmim w=8u l=8u $ five times its load with 18 fF of wiring
 xmp_ctf_a ftop_a fgate_a vdd ftop_a sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ window devices near minimum
-xmp_tgf_a fgate_a fpass_a ftop_a ftop_a sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmn_indf_a rail fgate_a fbottom_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_tgf_a fgate_a fpass_a ftop_a ftop_a sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fgate up early in the 0.45 ns window
+xmn_indf_a rail fgate_a fbottom_a vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ bottom plate to the rail early in the window
 xmn_cbf_a fbottom_a window_n_a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmn_cbfl_a fbottom_a release_a vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmn_pxf_a fpass_a window_a fbottom_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -91,7 +91,7 @@ xch2_b hold_b vss cap_cmim w=25.8u l=25.8u
 xch3_b hold_b vss cap_cmim w=25.8u l=25.8u
 
 * branch b switch bootstrap
-xcb_b top_b bottom_b cap_cmim w=13u l=13u $ ten times the gate load
+xcb_b top_b bottom_b cap_cmim w=15u l=15u $ ten times the gate load with its wiring
 xmp_ct_b top_b gate_b vdd top_b sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ recharges in the shortest hold
 xmp_tg_b gate_b pass_b top_b top_b sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ gate up in 0.3 ns at ss_cold
 xmn_ind_b rail gate_b bottom_b vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ bottom plate to the rail in 20 ps
@@ -108,10 +108,10 @@ xmn_pl_b casc_b held_b vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.
 * Its off devices have their sources on phase lines that are high while it floats,
 * to keep the hot leakage of the floating plate low, so each gate line must fall
 * before its source line rises.
-xcd_b dtop_b dbottom_b cap_cmim w=8.5u l=8.5u $ same boost ratio as the switch
+xcd_b dtop_b dbottom_b cap_cmim w=10u l=10u $ boost ratio near the switch's with its wiring
 xmp_ctd_b dtop_b dgate_b vdd dtop_b sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ long, leaks the floating top least
 xmp_tgd_b dgate_b dpass_b dtop_b dtop_b sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ dummy on within 0.45 ns at ss_cold
-xmn_indd_b rail fgate_b dbottom_b vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ bottom plate to the rail within the window
+xmn_indd_b rail fgate_b dbottom_b vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ bottom plate and its 18 fF of wiring to the rail within the window
 xmn_cbd_b dbottom_b release_b dummy_source_b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds the bottom while the top charges the gate
 xmn_pxd_b dpass_b dummy_on_b dbottom_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ control only
 xmp_pxd_b dpass_b dummy_pullup_off_b dummy_off_b vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -119,10 +119,10 @@ xmn_pcd_b dgate_b vdd dcasc_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 xmn_pld_b dcasc_b trk_b dummy_source_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * branch b window bootstrap
-xcf_b ftop_b fbottom_b cap_cmim w=4.4u l=4.4u $ ten times its load
+xcf_b ftop_b fbottom_b cap_cmim w=8u l=8u $ five times its load with 18 fF of wiring
 xmp_ctf_b ftop_b fgate_b vdd ftop_b sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ window devices near minimum
-xmp_tgf_b fgate_b fpass_b ftop_b ftop_b sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmn_indf_b rail fgate_b fbottom_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmp_tgf_b fgate_b fpass_b ftop_b ftop_b sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ fgate up early in the 0.45 ns window
+xmn_indf_b rail fgate_b fbottom_b vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ bottom plate to the rail early in the window
 xmn_cbf_b fbottom_b window_n_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmn_cbfl_b fbottom_b release_b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmn_pxf_b fpass_b window_b fbottom_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -142,8 +142,8 @@ xinv_off_b off_b enable_b vdd vss sg13g2_inv_1
 xinv_on_b on_b off_b vdd vss sg13g2_inv_1
 
 * mux side a
-xmn_mx_a hold_a mgate_a buf_in vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3 ns into the buffer input
-xcm_a mtop_a mbottom_a cap_cmim w=4.4u l=4.4u $ eight times the gate load
+xmn_mx_a hold_a mgate_a buf_in vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ buffer input follows tracking within 5 ns
+xcm_a mtop_a mbottom_a cap_cmim w=10u l=6.4u $ boost ratio 0.8 with 19 fF of wiring; wide and low over C0
 xmp_ctm_a mtop_a mgate_a vdd mtop_a sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, its leakage is drawn from buf_in
 xmp_tgm_a mgate_a mpass_a mtop_a mtop_a sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, its charge lands on buf_in
 xmn_indm_a buf_in mgate_a mbottom_i_a vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off leakage from buf_in
@@ -157,8 +157,8 @@ xmn_pcm_a mgate_a vdd mcasc_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 xmn_plm_a mcasc_a off_a on_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * mux side b
-xmn_mx_b hold_b mgate_b buf_in vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3 ns into the buffer input
-xcm_b mtop_b mbottom_b cap_cmim w=4.4u l=4.4u $ eight times the gate load
+xmn_mx_b hold_b mgate_b buf_in vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ buffer input follows tracking within 5 ns
+xcm_b mtop_b mbottom_b cap_cmim w=10u l=6.4u $ boost ratio 0.8 with 19 fF of wiring; wide and low over C0
 xmp_ctm_b mtop_b mgate_b vdd mtop_b sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, its leakage is drawn from buf_in
 xmp_tgm_b mgate_b mpass_b mtop_b mtop_b sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, its charge lands on buf_in
 xmn_indm_b buf_in mgate_b mbottom_i_b vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ stacked, off leakage from buf_in
@@ -172,13 +172,13 @@ xmn_pcm_b mgate_b vdd mcasc_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 xmn_plm_b mcasc_b off_b on_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * mux charge trim
-* The boost capacitor of each mux switch takes its charge from buf_in, so the new
-* holder loses about 1.5 mV at a swap. on_x rises only when hold_x becomes the
-* holder, and these trims return that charge. The PMOS part follows the input
-* dependence of the loss.
-xcc_a hold_a on_a cap_cmim w=1.22u l=1.22u $ fitted on the pedestal bench
-xmp_cc_a hold_a on_a hold_a vdd sg13_lv_pmos w=0.46u l=0.5u ad=0.1564p as=0.1564p pd=1.6u ps=1.6u
-xcc_b hold_b on_b cap_cmim w=1.22u l=1.22u
-xmp_cc_b hold_b on_b hold_b vdd sg13_lv_pmos w=0.46u l=0.5u ad=0.1564p as=0.1564p pd=1.6u ps=1.6u
+* The boost capacitor of each mux switch and about 30 fF of bootstrap wiring take
+* their charge from buf_in, so the new holder loses 5 to 6.5 mV at a swap on the
+* drawn block. on_x rises only when hold_x becomes the holder, and these trims
+* return that charge. The PMOS part follows the input dependence of the loss.
+xcc_a hold_a on_a cap_cmim w=2.7u l=2.7u $ fitted on the pedestal bench, extracted block
+xmp_cc_a hold_a on_a hold_a vdd sg13_lv_pmos w=3.75u l=0.5u ad=1.275p as=1.275p pd=8.18u ps=8.18u
+xcc_b hold_b on_b cap_cmim w=2.7u l=2.7u
+xmp_cc_b hold_b on_b hold_b vdd sg13_lv_pmos w=3.75u l=0.5u ad=1.275p as=1.275p pd=8.18u ps=8.18u
 
 .ends sample_hold
