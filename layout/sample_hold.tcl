@@ -76,7 +76,7 @@ set G(p_0p5_0p13) {sd 0.255 m2lo -0.060 m2hi 0.380 gy -0.440 ghw 0.100 m1lo -0.0
 set G(p_0p15_0p5) {sd 0.470 m2lo 0.015 m2hi 0.305 gy -0.265 ghw 0.140 m1lo 0.055 m1hi 0.265 m1x 0.620 rx 1.060 ry 0.845 bx 1.440 by 1.225}
 set G(p_0p15_0p13) {sd 0.285 m2lo 0.055 m2hi 0.345 gy -0.300 ghw 0.100 m1lo 0.095 m1hi 0.305 m1x 0.435 rx 0.875 ry 0.880 bx 1.255 by 1.260}
 set G(p_0p46_0p5) {sd 0.440 m2lo -0.040 m2hi 0.360 gy -0.420 ghw 0.140 m1lo 0.000 m1hi 0.320 m1x 0.590 rx 1.030 ry 0.960 bx 1.410 by 1.340}
-set G(p_3p75_0p5) {sd 0.440 m2lo -1.685 m2hi 2.005 gy -2.065 ghw 0.140 m1lo -1.645 m1hi 1.965 m1x 0.590 rx 1.030 ry 2.605 bx 1.410 by 2.985}
+set G(p_4_0p5) {sd 0.440 m2lo -1.810 m2hi 2.130 gy -2.190 ghw 0.140 m1lo -1.770 m1hi 2.090 m1x 0.590 rx 1.030 ry 2.730 bx 1.410 by 3.110}
 
 set M1ONLY {mn_sw mp_sw}
 
@@ -359,8 +359,8 @@ set R0DEVS {
     {mn_pcm n 0.3 0.13 n}
     {mp_tgm p 0.3 0.13 mtop S}
     {mp_ctm p 0.15 0.5 mtop D}
-    {mn_mx n 0.5 0.13 n}
-    {mp_cc p 3.75 0.5 p}
+    {mn_mx n 1 0.13 n}
+    {mp_cc p 4 0.5 p}
     {mp_dm p 0.5 0.5 p}
     {mn_dm n 2.75 0.13 n}
     {mp_sw p 1 0.5 p}
@@ -625,7 +625,7 @@ proc branch {sg sfx} {
     riser [rz hold] [expr {$yh - 0.3}] [ty C0 hold]
     set dcc [expr {[rz cc] - 2.3}]
     set ycc 29.9
-    capat cc 2.7 $dcc $ycc
+    capat cc 2.66 $dcc $ycc
     R m6 [expr {[rz hold] - 0.82}] 24.56 [expr {$dcc + 0.82}] [expr {$ycc + 0.82}]
     R m5 [expr {$dcc + 1.0}] [expr {$ycc - 0.3}] [expr {[rz cc] + 0.3}] [expr {$ycc + 0.3}]
     V via4 [rz cc] $ycc
@@ -634,11 +634,12 @@ proc branch {sg sfx} {
     # bootstrap capacitors over R1 and C2, hooked from below; the mux one over C0,
     # hooked from above, keeps its bottom plate net short
     set yb [expr {[dict get $ROW(R1) y] + 2.0}]
-    # the lower edges stay where the 4.4, 4.4, 13 and 8.5 um plates had them
+    # the lower edges of cf, cm and cd stay where their first plates had them; cb
+    # reaches down over C1 to stay inside the block
     foreach {cn w l d yc side dt db cht nt chb nb} [list \
         cf 8 8 72.0 [expr {$yb + 4.6}] -1 ftop fbot C1 ftop C1 fbottom \
         cm 10 6.4 21.5 [expr {$YCM + 1.0}] 1 mtop mbot C0 mtop C0 mbottom \
-        cb 15 15 50.0 [expr {$yb + 8.1}] -1 top bot C1 top C1 bottom \
+        cb 17 17 50.0 [expr {$yb + 7.1}] -1 top bot C1 top C1 bottom \
         cd 10 10 30.0 [expr {$yb + 5.6}] -1 dtop dbot C1 dtop C1 dbottom] {
         capat $cn $w $d $yc $l
         lassign [caphook $l $yc [rz $dt] [rz $db] $side] yt ybt

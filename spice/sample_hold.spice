@@ -26,7 +26,7 @@ xch2_a hold_a vss cap_cmim w=25.8u l=25.8u
 xch3_a hold_a vss cap_cmim w=25.8u l=25.8u
 
 * branch a switch bootstrap
-xcb_a top_a bottom_a cap_cmim w=15u l=15u $ ten times the gate load with its wiring
+xcb_a top_a bottom_a cap_cmim w=17u l=17u $ ten times the gate load with its wiring, tracks in 6.5 ns at ss_cold
 xmp_ct_a top_a gate_a vdd top_a sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ recharges in the shortest hold
 xmp_tg_a gate_a pass_a top_a top_a sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ gate up in 0.3 ns at ss_cold
 xmn_ind_a rail gate_a bottom_a vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ bottom plate to the rail in 20 ps
@@ -91,7 +91,7 @@ xch2_b hold_b vss cap_cmim w=25.8u l=25.8u
 xch3_b hold_b vss cap_cmim w=25.8u l=25.8u
 
 * branch b switch bootstrap
-xcb_b top_b bottom_b cap_cmim w=15u l=15u $ ten times the gate load with its wiring
+xcb_b top_b bottom_b cap_cmim w=17u l=17u $ ten times the gate load with its wiring, tracks in 6.5 ns at ss_cold
 xmp_ct_b top_b gate_b vdd top_b sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ recharges in the shortest hold
 xmp_tg_b gate_b pass_b top_b top_b sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ gate up in 0.3 ns at ss_cold
 xmn_ind_b rail gate_b bottom_b vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ bottom plate to the rail in 20 ps
@@ -142,7 +142,7 @@ xinv_off_b off_b enable_b vdd vss sg13g2_inv_1
 xinv_on_b on_b off_b vdd vss sg13g2_inv_1
 
 * mux side a
-xmn_mx_a hold_a mgate_a buf_in vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ buffer input follows tracking within 5 ns
+xmn_mx_a hold_a mgate_a buf_in vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ buffer input follows tracking, 0.8 of vdd on its gate
 xcm_a mtop_a mbottom_a cap_cmim w=10u l=6.4u $ boost ratio 0.8 with 19 fF of wiring; wide and low over C0
 xmp_ctm_a mtop_a mgate_a vdd mtop_a sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, its leakage is drawn from buf_in
 xmp_tgm_a mgate_a mpass_a mtop_a mtop_a sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, its charge lands on buf_in
@@ -157,7 +157,7 @@ xmn_pcm_a mgate_a vdd mcasc_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 xmn_plm_a mcasc_a off_a on_a vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * mux side b
-xmn_mx_b hold_b mgate_b buf_in vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ buffer input follows tracking within 5 ns
+xmn_mx_b hold_b mgate_b buf_in vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ buffer input follows tracking, 0.8 of vdd on its gate
 xcm_b mtop_b mbottom_b cap_cmim w=10u l=6.4u $ boost ratio 0.8 with 19 fF of wiring; wide and low over C0
 xmp_ctm_b mtop_b mgate_b vdd mtop_b sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ long, its leakage is drawn from buf_in
 xmp_tgm_b mgate_b mpass_b mtop_b mtop_b sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, its charge lands on buf_in
@@ -176,9 +176,9 @@ xmn_plm_b mcasc_b off_b on_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p
 * their charge from buf_in, so the new holder loses 5 to 6.5 mV at a swap on the
 * drawn block. on_x rises only when hold_x becomes the holder, and these trims
 * return that charge. The PMOS part follows the input dependence of the loss.
-xcc_a hold_a on_a cap_cmim w=2.7u l=2.7u $ fitted on the pedestal bench, extracted block
-xmp_cc_a hold_a on_a hold_a vdd sg13_lv_pmos w=3.75u l=0.5u ad=1.275p as=1.275p pd=8.18u ps=8.18u
-xcc_b hold_b on_b cap_cmim w=2.7u l=2.7u
-xmp_cc_b hold_b on_b hold_b vdd sg13_lv_pmos w=3.75u l=0.5u ad=1.275p as=1.275p pd=8.18u ps=8.18u
+xcc_a hold_a on_a cap_cmim w=2.66u l=2.66u $ fitted on the pedestal bench, extracted block
+xmp_cc_a hold_a on_a hold_a vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcc_b hold_b on_b cap_cmim w=2.66u l=2.66u
+xmp_cc_b hold_b on_b hold_b vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 .ends sample_hold
