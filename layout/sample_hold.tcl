@@ -78,7 +78,7 @@ set G(p_0p15_0p13) {sd 0.285 m2lo 0.055 m2hi 0.345 gy -0.300 ghw 0.100 m1lo 0.09
 set G(p_0p46_0p5) {sd 0.440 m2lo -0.040 m2hi 0.360 gy -0.420 ghw 0.140 m1lo 0.000 m1hi 0.320 m1x 0.590 rx 1.030 ry 0.960 bx 1.410 by 1.340}
 set G(p_4_0p5) {sd 0.440 m2lo -1.810 m2hi 2.130 gy -2.190 ghw 0.140 m1lo -1.770 m1hi 2.090 m1x 0.590 rx 1.030 ry 2.730 bx 1.410 by 3.110}
 
-set M1ONLY {mn_sw mp_sw}
+set M1ONLY {mn_sw mp_sw mn_mx mn_indd}
 
 proc gkey {k w l} { return ${k}_[string map {. p} $w]_[string map {. p} $l] }
 proc gget {key f} { global G; return [dict get $G($key) $f] }
@@ -104,7 +104,8 @@ proc dev {name k w l d row body {tie ""}} {
     set inst ${name}_$SFX
     box 0 0 0 0
     # the sampling switches keep their S/D on metal1 alone: metal2 strips would
-    # add 0.8 fF between rail and hold
+    # add 0.8 fF between rail and hold; the mux switches likewise between buf_in
+    # and hold, and the dummy's rail device between rail and its floating plate
     set sdvia {}
     if {$name in $::M1ONLY} { set sdvia {viasrc 0 viadrn 0} }
     magic::gencell sg13g2::sg13_lv_${k}mos $inst w $w l $l nf 1 guard 1 topc 0 \
