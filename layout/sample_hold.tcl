@@ -76,6 +76,7 @@ set G(p_0p5_0p13) {sd 0.255 m2lo -0.060 m2hi 0.380 gy -0.440 ghw 0.100 m1lo -0.0
 set G(p_0p15_0p5) {sd 0.470 m2lo 0.015 m2hi 0.305 gy -0.265 ghw 0.140 m1lo 0.055 m1hi 0.265 m1x 0.620 rx 1.060 ry 0.845 bx 1.440 by 1.225}
 set G(p_0p15_0p13) {sd 0.285 m2lo 0.055 m2hi 0.345 gy -0.300 ghw 0.100 m1lo 0.095 m1hi 0.305 m1x 0.435 rx 0.875 ry 0.880 bx 1.255 by 1.260}
 set G(p_0p46_0p5) {sd 0.440 m2lo -0.040 m2hi 0.360 gy -0.420 ghw 0.140 m1lo 0.000 m1hi 0.320 m1x 0.590 rx 1.030 ry 0.960 bx 1.410 by 1.340}
+# p_4_0p5 is not measured: it follows the 0.46, 0.5 and 1 um entries, linear in w/2
 set G(p_4_0p5) {sd 0.440 m2lo -1.810 m2hi 2.130 gy -2.190 ghw 0.140 m1lo -1.770 m1hi 2.090 m1x 0.590 rx 1.030 ry 2.730 bx 1.410 by 3.110}
 
 set M1ONLY {mn_sw mp_sw mn_mx mn_indd}

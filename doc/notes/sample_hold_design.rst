@@ -15,11 +15,13 @@ Bootstraps
 =============== ============ ===================================================
 Bootstrap       Capacitor    Drives
 =============== ============ ===================================================
-switch          13 um square switch gate, rail plus vdd while tracking
-dummy           8.5 um       dummy gate, sampled rail plus vdd while holding
-window          4.4 um       dummy bottom-plate switch, for one delay cell
-mux side        4.4 um       mux switch gate, ``buf_in`` plus vdd while selected
+switch          17 um square switch gate, rail plus vdd while tracking
+dummy           10 um        dummy gate, sampled rail plus vdd while holding
+window          8 um         dummy bottom-plate switch, for one delay cell
+mux side        10 x 6.4 um  mux switch gate, ``buf_in`` plus vdd while selected
 =============== ============ ===================================================
+
+The sizes allow for the wiring of the drawn block (note on bootstrap wiring).
 
 Every bootstrap has the classic form: the capacitor charges to ``vdd`` while
 its load is off, a PMOS whose well is the top plate passes the top plate to the
@@ -34,7 +36,7 @@ switch's and later rail movement does not reach the hold node. Its reset devices
 have their sources on phase lines that are high while it floats, which keeps
 the floating plate's hot leakage low.
 
-The mux connects ``buf_in`` to the holder through a 0.3/0.13 um bootstrapped
+The mux connects ``buf_in`` to the holder through a 1/0.13 um bootstrapped
 NMOS per side, driven without overlap from ``sel_a``. The charge that a swap
 takes from ``buf_in`` is returned on the new holder by a trim on ``on_x``.
 

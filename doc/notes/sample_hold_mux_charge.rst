@@ -17,3 +17,6 @@ prints the result as ``mux_step_mv``.
 
 The trim sizes depend on the mux device sizes. Any change to the mux switch or
 its bootstrap needs the trim refitted on the pedestal bench at the three corners.
+
+On the drawn block the bootstrap wiring takes 5 to 6.5 mV, and the trim is a
+2.66 um square ``cap_cmim`` and a 4/0.5 um PMOS (note on bootstrap wiring).
