@@ -1,6 +1,11 @@
 Comparator layout
 =================
 
+.. image:: comparator_layout.png
+   :width: 600
+
+Picture of ``build/layout/comparator.gds`` written by ``make png`` (``layout/png.py``, KLayout).
+
 ``layout/comparator.tcl`` draws ``comparator`` in Magic from the kit's device
 generators and four kit standard cells; ``make layout`` writes
 ``build/layout/comparator.gds``. The layout is mirror-symmetric about a

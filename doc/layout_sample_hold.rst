@@ -1,6 +1,11 @@
 sample_hold layout
 ==================
 
+.. image:: sample_hold_layout.png
+   :width: 600
+
+Picture of ``build/layout/sample_hold.gds`` written by ``make png`` (``layout/png.py``, KLayout).
+
 ``layout/sample_hold.tcl`` draws the block in Magic from the kit's device
 generators (``sg13_lv_nmos``, ``sg13_lv_pmos`` with guard rings, ``cap_cmim``) and
 the kit's standard cells, and wires it with metal2 stubs, metal3 tracks and

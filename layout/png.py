@@ -26,8 +26,8 @@ def main(argv):
     # labels clutter a small picture
     view.set_config("text-visible", "false")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
+    view.zoom_box(box.enlarged(1.0, 1.0))
     height = max(1, int(width * box.height() / box.width()))
     view.save_image(out, width, height)
 
