@@ -136,6 +136,24 @@ hold_b's value when hold_a, 9 mV lower after its release, becomes the holder
 again. The bootstrap sizes are in the netlist, and the cause of each in the
 note on bootstrap wiring.
 
+Holder swap in the hold bench
+-----------------------------
+
+``bench/hold.sp`` at tt, 85 C, ``vheld`` 0.65 V, both blocks extracted
+(``signoff sim signoff/horde.toml hold --corner tt --at vheld=0.65 --at
+temp=85``): ``drift_mv`` 0.055 mV, ``swap_mv`` +6.36 mV. The schematics of the
+block before the bootstrap resizing give 0.115 and +0.61 mV (the same command
+with ``--schematic``), and +2.66 mV was recorded for its drawn block.
+
+``swap_mv`` is read 2 ns after ``sel_a`` moves. By then the trim's charge has
+reached the new holder but the mux bootstrap is still drawing its charge
+through ``buf_in`` (``buf_in`` 87 mV below it 1.5 ns after the swap): the holder peaks 8 mV high
+and settles 2.5 ns after the swap, +1.9 mV above its value before the
+comparator clock. About 1.2 mV of that is ``buf_in`` (101 fF) sharing its
+37 mV over the old holder with the new one. In a scratch run with 0.45 um
+``mbottom`` devices the mux bootstraps 1 ns sooner: +4.2 mV at 2 ns, +1.5 mV
+settled.
+
 Diffusion areas in the extraction
 ---------------------------------
 

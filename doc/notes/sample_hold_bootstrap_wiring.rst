@@ -80,3 +80,9 @@ In the scratch runs a larger mux plate without the window fix left the
 pedestal at 0.955 V set by the dummy; a 12 um wide mux plate and stronger
 ``mbottom`` devices (0.3 um) did not shorten tracking at ss_cold, a 17 um
 switch plate did.
+
+Not yet recovered: the hold bench's ``swap_mv`` (tt, 85 C, 0.65 V) is +6.36 mV
+2 ns after the swap, against +0.61 mV on the schematic. The trim returns the
+charge at once, the mux bootstrap takes it from ``buf_in`` over about 2.5 ns
+through its 0.15 um ``mbottom`` devices; see the layout reference, section
+Holder swap in the hold bench.
