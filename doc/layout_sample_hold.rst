@@ -99,10 +99,12 @@ Of the 0.248 mV at ff_hot, 0.162 mV come through the 1.41 fF from the rail,
 On the schematic the same bench gives 0.017 mV at tt.
 
 Both blocks extracted (``signoff sim signoff/core.toml hold_step --corner
-tt,ss_cold,ff_hot``), the row is missed: 0.595, 0.544 and 0.654 mV. The drawn
-comparator's extraction holds 3.4 fF between ``hold_a`` and ``hold_b``, so the
-tracking node moves the holder by 0.39 mV more; the drawn ``sample_hold`` as it
-was before the bootstrap resizing gives 0.589 mV at tt with it too.
+tt,ss_cold,ff_hot``), the row was first missed at 0.595, 0.544 and 0.654 mV: the
+drawn comparator's input tracks ran side by side and held 3.4 fF between
+``hold_a`` and ``hold_b``, so the tracking node moved the holder by 0.39 mV more.
+With ``vss`` tracks between the comparator's hold inputs (0.13 fF left) the same
+command gives 0.241, 0.219 and 0.263 mV: ff_hot is still over 0.25 mV, and the row
+stands in ``signoff/pending``.
 
 Pedestal, tracking and mux step
 -------------------------------
@@ -180,6 +182,8 @@ ss_cold     0.189            0.396
 ff_hot      0.239            0.494
 =========== ================ ================
 
-The fault check runs the ``hold_step`` row alone on the patched copy and finds it
+The fault check runs the ``hold_step`` row alone on the patched copy and found it
 failed at all three corners. These figures are of the block before the
-bootstrap resizing, with the comparator from its schematic.
+bootstrap resizing, with the comparator from its schematic. With the present
+core the clean row is itself missed at ff_hot, so signoff does not judge the
+fault (``core:faults:hold_wire_rail`` in ``signoff/pending``).
