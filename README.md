@@ -31,6 +31,8 @@ once it is on, so that it cancels the main switch's charge at every rail level. 
 
 ## Results
 
+sample_hold and comparator are now drawn (`make layout`, `doc/layout_sample_hold.rst`, `doc/layout_comparator.rst`) and every bench that holds them simulates their extraction; `signoff/core.toml` judges them alone. The clean-clone `.ci/run` of commit f2a02ac (empty HOME) took 2644 s on 8 cores and 229 CPU-minutes: core SIGNOFF OPEN (hold_step 0.263 mV at ff_hot against 0.25), horde SIGNOFF FAIL on one hold-drift run that stopped with timestep too small (ss_cold, 85 C, 0.65 V); that row is on `signoff/pending` since, and CI has not been rerun. Extracted-core figures of that run: code error at most 3.89 mV, stored error at most 1.63 mV, droop_done 40.1 to 40.5 ns, supply current 287 to 290 uA at tt, hold drift 0.058 to 0.192 mV in the runs that finished. The table below is of the schematic, from the earlier run.
+
 Every figure comes from a simulation of the schematic (no layout is drawn yet). At tt every
 whole-circuit run has the controller as kit-cell transistors, so the supply current includes
 it. At ss_cold and ff_hot the controller runs as its mapped gate netlist in `d_cosim` under
