@@ -70,6 +70,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ not written"; tail -20 build/layout/$*.log; exit 1; }

@@ -65,35 +65,41 @@ The row `pedestal_mismatch` (pedestal after dummy cancellation over 30 mismatch 
 0.955 V, limit 0.5 mV) came after that run. Its `signoff sim` gave 0.183 mV for the worst sample
 (sigma 0.018 mV), schematic, in 5.3 CPU-minutes.
 
-Own figures of the droop bench, 10/30/60 mA:
+Own figures of the droop bench, 10/30/60 mA; the first three rows from `signoff sim` runs of the schematic before the core was drawn, the last two from the clean-clone run of f2a02ac with both core blocks extracted:
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | bench droop (mV) | 52.6, 157.8, 338.9 | 52.6, 157.8, 338.8 | 52.5, 157.6, 338.9 |
 | conversion error, code against the held value (mV) | -1.42, 0.41, -2.49 | 2.19, 4.20, 1.12 | 3.63, 4.52, 1.63 |
 | hold loss until the DAC samples (mV) | 0.068, 0.042, 0.005 | 0.090, 0.054, 0.013 | 0.029, 0.027, -0.015 |
+| conversion error, extracted core (mV) | -0.81, 0.42, 1.31 | 2.58, 3.95, 0.91 | 3.96, 4.82, 1.44 |
+| hold loss until the DAC samples, extracted core (mV) | 0.426, 0.386, 0.436 | 0.392, 0.447, 0.356 | 0.337, 0.407, 0.405 |
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which `.ci/run`
 prints.
 
 ### CI time
 
-The clean-clone `.ci/run` exited 0 with the verdict SIGNOFF OPEN (every failure is a part not
-built yet, on the pending list) in 2773 s on 8 cores, with 231 CPU-minutes of user time. That is
-within the 240 core-minutes that CI may take on 8 cores but over the 150 aimed at, so a 2-core
-machine would need about 116 minutes, too close to CI's 120 (listed as `ci_time` in
-`signoff/pending`). The runs of each bench, with their wall time from the run folders (other
-runs shared the cores, so each is somewhat above its CPU time):
+The last clean-clone `.ci/run` (commit f2a02ac, empty HOME, both core blocks extracted) exited 2:
+core SIGNOFF OPEN, horde SIGNOFF FAIL on one hold-drift run that stopped in ngspice (its row is on
+`signoff/pending` since, not rerun). It took 2644 s on 8 cores and 229 CPU-minutes of user time:
+within the 240 core-minutes allowed but over the 150 aimed at, so a 2-core machine would need about
+115 minutes against CI's 120 (`ci_time` in `signoff/pending`). The runs of each bench in that run,
+with their wall time from the run folders (other runs shared the cores, so each is somewhat above
+its CPU time):
 
-| Bench | Runs | Minutes, all runs | Longest run |
-| --- | --- | --- | --- |
-| droop, tt, kit-cell controller | 4 | 93.2 | 25.9 |
-| droop, ss_cold and ff_hot, co-simulated controller | 6 | 56.8 | 10.4 |
-| hold | 14 | 102.1 | 8.6 |
-| offset (30 samples in each of four cases) | 120 | 13.1 | 0.1 |
-| buffer_dc (30 samples) | 30 | 3.1 | 0.1 |
-| startup | 3 | 0.5 | 0.2 |
-| buffer_loop, and the planted fault | 6 + 6 | 0.1 | 0.0 |
+| Configuration | Bench | Runs | Minutes, all runs | Longest run |
+| --- | --- | --- | --- | --- |
+| horde | droop, tt, kit-cell controller | 4 | 71.8 | 19.0 |
+| horde | droop, ss_cold and ff_hot, co-simulated controller | 6 | 30.1 | 5.2 |
+| horde | hold | 14 | 91.4 | 9.8 |
+| horde | offset (30 samples in each of four cases) | 120 | 19.7 | 0.3 |
+| horde | pedestal (30 samples) | 30 | 8.4 | 0.4 |
+| horde | buffer_dc (30 samples) | 30 | 4.3 | 0.2 |
+| horde | startup | 3 | 0.7 | 0.3 |
+| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.3 | 0.0 |
+| core | hold_step, and the planted fault hold_wire_rail | 3 + 3 | 8.4 | 1.5 |
+| core | decision | 6 | 1.0 | 0.2 |
 
 ## Use
 
