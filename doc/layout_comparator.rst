@@ -43,8 +43,9 @@ Routing: Metal2 stubs go up into a channel, Metal4 stubs come down into one,
 Metal3 tracks 0.9 um apart run along the channels, Metal1 takes each gate to its
 track. Pair, latch and ``set``/``clear`` tracks run symmetric about the axis or
 over equal lengths; every stub of ``lat_p`` or ``lat_n`` spans both latch
-levels, and the SR latch outputs rise through the cell row in Metal4 at
-mirrored places. ``vss`` and ``vdd`` are Metal4 rails at x = -18.6 and 18.6 um,
+levels, as do the drain stubs that would otherwise load one drain of a
+pair more than the other (below), and the SR latch outputs rise through the
+cell row in Metal4 at mirrored places. ``vss`` and ``vdd`` are Metal4 rails at x = -18.6 and 18.6 um,
 with every supply track the full width.
 
 ========= ====== ============================================
@@ -69,7 +70,7 @@ came with the hold-step row of the sample-and-hold: while one branch holds, the 
 tracks the rail, and the two input tracks side by side held 3.4 fF between the hold
 nodes, which moved the holder 0.39 mV more on a 350 mV recovery. With the shields the
 extraction holds 0.13 fF (``signoff extract signoff/core.toml comparator``), and
-``decision_time`` stays at 2.35 ns worst, ss_cold, vcm 1.0 (``signoff sim
+``decision_time`` is 2.24 ns worst, ss_cold, vcm 1.0 (``signoff sim
 signoff/core.toml decision``, three corners, extracted).
 
 Common centroid
@@ -96,7 +97,7 @@ Wiring capacitance
 
 Extracted wiring capacitance (``signoff extract``, Magic, capacitance only),
 each net to all others; the devices' own junctions not included. Total wiring
-161.7 fF (``comparator.wiring_fF``, ``signoff run signoff/core.toml --only
+170.8 fF (``comparator.wiring_fF``, ``signoff run signoff/core.toml --only
 drc,lvs,pex``).
 
 ============ ======== ============ ========
@@ -104,24 +105,45 @@ Net          fF       Net          fF
 ============ ======== ============ ========
 lat_p        8.36     lat_n        8.39
 int_p        8.83     int_n        8.72
-drain_ap     11.56    drain_an     11.36
-drain_bp     11.54    drain_bn     11.12
+drain_ap     11.99    drain_an     11.85
+drain_bp     11.62    drain_bn     11.76
 set          4.37     clear        4.52
 ============ ======== ============ ========
 
 Coupling of the latch nodes: ``lat_p`` to ``lat_n`` 2.73 fF; ``lat_p`` to
 ``vss`` 2.91 and to ``vdd`` 1.68 fF, ``lat_n`` to ``vss`` 2.95 and to ``vdd``
-1.68 fF. ``int_p`` and ``int_n`` see 0.64 fF each from ``cmp_clk``. The SAR
-pair's drains differ most: ``drain_bp`` couples 0.35 fF more to ``drain_ap``
-than ``drain_bn`` to ``drain_an``, because the switch stubs of ``drain_bp``
-run beside those of ``drain_ap`` down to a lower track, and ``in_bp`` stands
-beside ``in_an`` in the pair row (cause and the coupling that would cancel it
-in ``doc/notes``, comparator decision time at ss, -40 C).
+1.68 fF. ``int_p`` and ``int_n`` see 0.64 fF each from ``cmp_clk``.
 
-Offset without mismatch (offset bench, tt, ``--samples 0``, tail 2.5/1 um):
-extracted -0.01 mV for the capture pair at vcm 0.65 and 1.0 V, +0.60 and
-+0.74 mV for the SAR pair; with the 1.75/1 um tail +0.55 and +0.66 mV. The
+A pair's offset without mismatch follows the difference of its drains' wiring
+load, about 1.4 mV/fF whatever the other node is, except the pair's own source
+and partner drain (cause in ``doc/notes``, comparator layout: one-sided
+decisions at 1 mV). The SAR pair's switch stubs and all four reset stubs go
+down to the lower drain track of their pair, and the capture pair's stubs up
+from the pair row to the higher one. Each drain's load then matches its
+mirror image's:
+
+========= ============================== ==================== ===========
+Mode      Drain, mirror                  Load less mirror     Of which to
+                                         (fF)                 the idle pair
+========= ============================== ==================== ===========
+SAR       ``drain_bp``, ``drain_bn``     -0.01                +0.24
+capture   ``drain_ap``, ``drain_an``     -0.08                -0.36
+========= ============================== ==================== ===========
+
+Load: wiring to every node but the pair's own source and partner drain. The
+idle-pair part comes from the pair row, where ``in_bp`` stands beside
+``in_an`` and ``in_bn`` beside its own mirror half; the drains' ``vss``
+wiring balances it.
+
+Offset without mismatch (offset bench, tt, ``--samples 0``, extracted):
+-0.01 mV for the capture pair at vcm 0.65 and 1.0 V, +0.07 and +0.05 mV for
+the SAR pair (before the stubs were balanced +0.60 and +0.74 mV). The
 schematic keeps 0.01 mV or less for both.
+
+With mismatch, SAR pair at vcm 1.0 (``signoff sim signoff/horde.toml offset
+--corner tt --samples 30 --at sar=1 --at vcm=1.0``, extracted): sigma
+2.66 mV over 30 samples, mean -0.09 mV, no wrong sign, decision 1.79 ns at
+worst; row ``comparator_offset`` allows 4 mV.
 
 Decision time
 -------------
@@ -130,34 +152,37 @@ Row ``decision_time`` of ``signoff/core.toml``, bench ``bench/decision.sp``:
 1 mV, both signs, both pairs, from the rise of ``cmp_clk`` (a
 ``sg13g2_buf_2``) to the rise of ``valid``; inputs through 1 kohm onto 3 pF
 hold and 2 pF array capacitors; ``out`` and ``valid`` loaded by capture_timing's
-gates. Worst of eight decisions, ns.
+gates. Slowest of the two decisions of each pair and sign, ns; the row takes
+the worst of the eight.
 
-======== ========= ========= ========== ========== =========
-Corner   vcm (V)   capture   SAR +1 mV  SAR -1 mV  Schematic
-======== ========= ========= ========== ========== =========
-tt       0.65      1.79      1.88       1.74       1.51
-tt       1.0       1.83      1.95       1.77       1.61
-ss_cold  0.65      2.12      2.20       2.05       1.76
-ss_cold  1.0       2.24      2.35       2.15       1.95
-ff_hot   0.65      1.66      1.78       1.59       1.41
-ff_hot   1.0       1.66      1.82       1.58       1.47
-======== ========= ========= ========== ========== =========
+======== ========= ======== ======== ========== ========== =========
+Corner   vcm (V)   capture  capture  SAR +1 mV  SAR -1 mV  Schematic
+                   +1 mV    -1 mV
+======== ========= ======== ======== ========== ========== =========
+tt       0.65      1.80     1.80     1.80       1.79       1.51
+tt       1.0       1.83     1.83     1.83       1.82       1.61
+ss_cold  0.65      2.12     2.11     2.12       2.10       1.76
+ss_cold  1.0       2.24     2.22     2.23       2.21       1.95
+ff_hot   0.65      1.65     1.66     1.67       1.64       1.41
+ff_hot   1.0       1.65     1.66     1.66       1.64       1.47
+======== ========= ======== ======== ========== ========== =========
 
 Extracted layout, tail 2.5/1 um (``signoff sim signoff/core.toml decision
 --corner tt,ss_cold,ff_hot``; the schematic column with ``--schematic``).
-The row's 2.5 ns holds at every corner, 2.35 ns at worst, the SAR pair's
-+1 mV decision at ss_cold, vcm 1.0, which its offset slows by 0.2 ns against
--1 mV. With the 1.75/1 um tail the same layout took 2.53 and 2.68 ns at
-ss_cold; its wiring's delay is spread over every stage, and the attempts to
-cut it in the layout are in ``doc/notes`` (comparator decision time at
-ss, -40 C).
+The row's 2.5 ns holds at every corner, 2.24 ns at worst, the capture
+pair's +1 mV decision at ss_cold, vcm 1.0; the two signs of each pair decide
+within 0.025 ns of each other. Before the drain stubs were balanced the SAR
+pair's +1 mV decision took 2.35 ns there, 0.2 ns more than -1 mV. With the
+1.75/1 um tail the block then took 2.53 and 2.68 ns at ss_cold; its wiring's
+delay is spread over every stage, and the attempts to cut it in the layout
+are in ``doc/notes`` (comparator decision time at ss, -40 C).
 
 Benches of signoff/horde.toml
 -----------------------------
 
 ``signoff/horde.toml`` simulates the extracted comparator in every bench that
-holds it. At tt; the last two columns are the block with the 1.75/1 um tail,
-before the tail was widened:
+holds it. At tt, before the drain stubs were balanced; the last two columns
+are the block with the 1.75/1 um tail, before the tail was widened:
 
 ==================================== ============ ============ =========
 Figure                               Extracted,   Extracted,   Schematic,

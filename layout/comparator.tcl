@@ -96,10 +96,11 @@ proc tap {name kind cx y1 y2 net} {
 }
 
 # lat_p and lat_n lie on two levels; every stub of either spans both, so
-# each crosses the other's track alike
-proc reach {net ty dir} {
-    if {![info exists ::reach($net)]} { return $ty }
-    return [expr {$dir > 0 ? max($ty, $::reach($net)) : min($ty, $::reach($net))}]
+# each crosses the other's track alike; arr holds the far level of each net
+proc reach {net ty dir {arr ::reach}} {
+    upvar #0 $arr r
+    if {![info exists r($net)]} { return $ty }
+    return [expr {$dir > 0 ? max($ty, $r($net)) : min($ty, $r($net))}]
 }
 
 proc sx {name k} { return [lindex $::dev($name) 0 $k] }
@@ -116,12 +117,12 @@ proc up {name k net ty} {
 }
 
 # strip k down to an m3 track, through a stack at the strip's end
-proc down {name k net ty} {
+proc down {name k net ty {arr ::below}} {
     lassign $::dev($name) xs y1 y2
     set x [lindex $xs $k]
     set yv [expr {$y1 + 0.15}]
     stack $net $x $yv
-    vwire metal4 $net $x $yv $ty
+    vwire metal4 $net $x $yv [reach $net $ty -1 $arr]
     via 3 $net $x $ty
     tconn metal3 $net $ty $x
 }
@@ -246,6 +247,19 @@ set ye1 2.75
 # stubs as often as its mirror image does.
 set top1 [levels c1 8.9 {src_a src_b shield drain_ap shield drain_an shield drain_bp shield drain_bn vss}]
 set ye2 [expr {$top1 + 2.8}]
+# Drain stubs span both levels of their pair where that evens out the two
+# drains' wiring load, which sets a pair's offset at about 1.4 mV/fF: the
+# capture pair's stubs up from the pair row, the SAR pair's switch stubs and
+# every reset stub down from the mode row. Without, the SAR drains' loads
+# were 0.51 fF apart.
+set reach(drain_ap) $c1(drain_an)
+set reach(drain_an) $c1(drain_an)
+set below(drain_bp) $c1(drain_bp)
+set below(drain_bn) $c1(drain_bp)
+foreach {p n} {drain_ap drain_an drain_bp drain_bn} {
+    set below_rst($p) $c1($p)
+    set below_rst($n) $c1($p)
+}
 # one level for both latch sources, a vdd shield between them and the clock
 set top2 [levels c2 [expr {$ye2 + 0.6}] {tail vdd sar_n sar_p cmp_clk shield int_p}]
 set c2(int_n) $c2(int_p)
@@ -336,7 +350,7 @@ proc reset {name node cx side ch} {
     if {$side < 0} { set nets [list vdd $node]; set ks 0; set kd 1 } else { set nets [list $node vdd]; set ks 1; set kd 0 }
     dev $name sg13_lv_pmos 0.5 0.13 1 $cx $ye2 n $nets cmp_clk
     up $name $ks vdd $c2(vdd)
-    if {$ch == 1} { down $name $kd $node $c1($node) } else { up $name $kd $node $c2($node) }
+    if {$ch == 1} { down $name $kd $node $c1($node) ::below_rst } else { up $name $kd $node $c2($node) }
     gate $name cmp_clk $c2(cmp_clk) [sx $name $ks]
 }
 reset mrst_bp drain_bp -11.8 -1 1

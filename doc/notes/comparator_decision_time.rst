@@ -82,7 +82,10 @@ idle nodes, ``drain_an`` 2.05 fF), which is why the capture pair keeps
 -0.01 mV and the channel order alone cannot fix both modes. A coupling
 between ``drain_bn`` and ``src_a`` counts only in the SAR mode: raised by
 0.52 fF in the extracted netlist it left +0.04 mV at vcm 1.0 and +0.05 mV at
-vcm 0.65 (scratch offset runs, tt). It is not drawn yet.
+vcm 0.65 (scratch offset runs, tt). It was not drawn: the drain stubs were
+balanced instead, which also counts the drains' ``vss`` wiring (comparator
+layout: one-sided decisions at 1 mV); the SAR pair keeps +0.07 and +0.05 mV,
+and ``decision_time`` is 2.24 ns worst.
 
 Result
 ------
