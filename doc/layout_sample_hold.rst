@@ -50,11 +50,14 @@ Figure                       Value
 size                         179.8 x 66.2 um
 area                         11,900 um2
 devices (LVS)                224, 9 ports
-wiring (pex)                 713.5 fF
+wiring (pex)                 711.8 fF
 ============================ ================
 
 The sampling switches, the mux switches and the dummy's rail device keep their
-S/D on metal1 alone (no metal2 strips side by side).
+S/D on metal1 alone (no metal2 strips side by side). The NMOS switch and the
+dummy's rail device have their S/D contacts 0.39 um from the gate, not the
+generator's 0.19 um, so that their drain and source metal1 sit 0.65 um apart
+and their stubs 0.71 um.
 
 Rail to hold capacitance
 ------------------------
@@ -65,12 +68,17 @@ the capacitors between ``rail`` and each hold node:
 ============== =========== ===========
 Net pair       hold_a (fF) hold_b (fF)
 ============== =========== ===========
-rail           1.41        1.41
+rail           0.74        0.74
 buf_in         0.50        0.50
 other hold     0           0
 ============== =========== ===========
 
-About 0.8 fF of the 1.41 fF is the NMOS switch's own drain and source metal1.
+The rail holds 1.13 fF to each dummy's floating bottom plate ``dbottom``, and
+``dbottom`` 0.42 fF to its hold node; the dummy's cancellation is fitted with
+the latter, so the ``dbottom`` track keeps its place beside the rail track
+(see the note on layout couplings). By the sidewall coefficients of the
+extraction, about 0.26 fF of the 0.74 fF is the NMOS switch's drain and source
+metal1, 0.15 fF its stubs and 0.17 fF the PMOS switch's.
 
 Hold step
 ---------
@@ -81,59 +89,59 @@ roles change. The comparator's capture pair (in reset) loads the hold nodes and
 90 fF stands for the buffer input on ``buf_in``. ``step_mv`` is the larger held
 value change, 1 ns before the edge to 29 ns after.
 
-Extracted ``sample_hold``, comparator from its schematic (the bench deck of
-``signoff sim signoff/core.toml hold_step`` with the comparator's schematic in
-place of its extraction):
+Both blocks extracted (``signoff sim signoff/core.toml hold_step --corner
+CORNER -j 1``):
 
 =========== ============ ============ ============ =========
 Corner      A holds (mV) B holds (mV) step_mv      Limit
 =========== ============ ============ ============ =========
-tt          0.226        0.227        0.227        0.25
-ss_cold     0.207        0.201        0.207        0.25
-ff_hot      0.244        0.248        0.248        0.25
+tt          0.163        0.164        0.164        0.25
+ss_cold     0.149        0.143        0.149        0.25
+ff_hot      0.174        0.178        0.178        0.25
 =========== ============ ============ ============ =========
 
-Of the 0.248 mV at ff_hot, 0.162 mV come through the 1.41 fF from the rail,
-0.057 mV from the tracking hold node through ``buf_in`` (0.50 fF), and about
-0.03 mV through the dummy gate, whose floating plate follows the rail by 14 mV.
-On the schematic the same bench gives 0.017 mV at tt.
+Of the 0.178 mV at ff_hot, about 0.088 mV come through the 0.74 fF from the
+rail (the same deck with those capacitors taken out of the extracted netlist
+gives 0.086 and 0.090 mV); the rest is the tracking hold node through
+``buf_in`` and the dummy gate. On the schematic the same bench gives 0.017 mV
+at tt.
 
-Both blocks extracted (``signoff sim signoff/core.toml hold_step --corner
-tt,ss_cold,ff_hot``), the row was first missed at 0.595, 0.544 and 0.654 mV: the
-drawn comparator's input tracks ran side by side and held 3.4 fF between
-``hold_a`` and ``hold_b``, so the tracking node moved the holder by 0.39 mV more.
-With ``vss`` tracks between the comparator's hold inputs (0.13 fF left) the same
-command gives 0.241, 0.219 and 0.263 mV: ff_hot is still over 0.25 mV, and the row
-stands in ``signoff/pending``.
+The row was first missed at 0.595, 0.544 and 0.654 mV: the drawn comparator's
+input tracks held 3.4 fF between ``hold_a`` and ``hold_b``. With ``vss`` tracks
+between them (0.13 fF left) it read 0.241, 0.219 and 0.263 mV, with 1.41 fF from
+the rail to each hold node; the switch's S/D spacing above brought that to
+0.74 fF (note on layout couplings).
 
 Pedestal, tracking and mux step
 -------------------------------
 
-``bench/pedestal.sp`` (``signoff sim signoff/horde.toml pedestal --at
-vin=0.65,0.955``), both blocks extracted, against the schematics of both:
+``bench/pedestal.sp`` (``signoff sim signoff/horde.toml pedestal --samples 0
+--at vin=0.65,0.955``), both blocks extracted; "before" is the drawing with the
+switch's S/D 0.25 um apart, the same deck with its extracted netlist in place:
 
-======== ======== ================ ================ ============ ================
-Corner   vin (V)  pedestal (mV)    settle (ns)      mux step     schematic
-                                                    (mV)         ped / settle /
-                                                                 step
-======== ======== ================ ================ ============ ================
-tt       0.65     +0.112           4.37             +0.048       -0.051 / 4.42 /
-                                                                 -0.053
-tt       0.955    -0.122           4.36             +0.205       -0.134 / 4.33 /
-                                                                 +0.037
-ss_cold  0.65     -0.055           5.77             +0.105       -0.053 / 5.86 /
-                                                                 +0.054
-ss_cold  0.955    -0.094           5.98             +0.363       -0.122 / 5.64 /
-                                                                 +0.147
-ff_hot   0.65     +0.119           3.75             +0.196       -0.051 / 3.78 /
-                                                                 -0.143
-ff_hot   0.955    -0.162           3.75             -0.319       -0.146 / 3.73 /
-                                                                 -0.126
-======== ======== ================ ================ ============ ================
+======== ======== ============ ============ ============ ===================
+Corner   vin (V)  pedestal     settle (ns)  mux step     before:
+                  (mV)                      (mV)         ped / settle / step
+======== ======== ============ ============ ============ ===================
+tt       0.65     +0.120       4.33         +0.064       +0.112 / 4.33 /
+                                                         +0.064
+tt       0.955    -0.112       4.32         +0.210       -0.122 / 4.32 /
+                                                         +0.211
+ss_cold  0.65     -0.047       5.75         +0.118       -0.054 / 5.75 /
+                                                         +0.115
+ss_cold  0.955    -0.081       5.96         +0.366       -0.091 / 5.96 /
+                                                         +0.367
+ff_hot   0.65     +0.127       3.71         +0.211       +0.119 / 3.71 /
+                                                         +0.211
+ff_hot   0.955    -0.152       3.70         -0.319       -0.162 / 3.70 /
+                                                         -0.319
+======== ======== ============ ============ ============ ===================
 
-The schematic column is the block before the bootstrap resizing. The plan
-allows 0.5 mV of pedestal and 6.5 ns of tracking at ss_cold. The mux step of
-hold_a in this bench includes about +0.3 mV from ``buf_in``, which still holds
+The schematics of both blocks, before the bootstrap resizing, gave -0.051 /
+4.42 / -0.053 and -0.134 / 4.33 / +0.037 at tt, -0.053 / 5.86 / +0.054 and
+-0.122 / 5.64 / +0.147 at ss_cold, -0.051 / 3.78 / -0.143 and -0.146 / 3.73 /
+-0.126 at ff_hot. The plan allows 0.5 mV of pedestal and 6.5 ns of tracking
+at ss_cold. The mux step of hold_a in this bench includes about +0.3 mV from ``buf_in``, which still holds
 hold_b's value when hold_a, 9 mV lower after its release, becomes the holder
 again. The bootstrap sizes are in the netlist, and the cause of each in the
 note on bootstrap wiring.
@@ -145,7 +153,9 @@ Holder swap in the hold bench
 (``signoff sim signoff/horde.toml hold --corner tt --at vheld=0.65 --at
 temp=85``): ``drift_mv`` 0.055 mV, ``swap_mv`` +6.36 mV. The schematics of the
 block before the bootstrap resizing give 0.115 and +0.61 mV (the same command
-with ``--schematic``), and +2.66 mV was recorded for its drawn block.
+with ``--schematic``), and +2.66 mV was recorded for its drawn block. These
+figures are of the drawing before the switch's wider S/D spacing; the hold
+bench has not been rerun on it.
 
 ``swap_mv`` is read 2 ns after ``sel_a`` moves. By then the trim's charge has
 reached the new holder but the mux bootstrap is still drawing its charge
@@ -172,18 +182,16 @@ Layout fault
 
 ``tests/faults/hold_wire_rail.patch`` adds a 10 um ``hold_a`` strap on metal3,
 9.3 um of it at minimum spacing beside the rail track. DRC and LVS still pass;
-the rail to ``hold_a`` capacitance becomes 3.56 fF.
+the rail to ``hold_a`` capacitance becomes 2.89 fF (0.74 fF clean).
 
 =========== ================ ================
 Corner      clean (mV)       with fault (mV)
 =========== ================ ================
-tt          0.219            0.453
-ss_cold     0.189            0.396
-ff_hot      0.239            0.494
+tt          0.164            0.396
+ss_cold     0.149            0.362
+ff_hot      0.178            0.431
 =========== ================ ================
 
-The fault check runs the ``hold_step`` row alone on the patched copy and found it
-failed at all three corners. These figures are of the block before the
-bootstrap resizing, with the comparator from its schematic. With the present
-core the clean row is itself missed at ff_hot, so signoff does not judge the
-fault (``core:faults:hold_wire_rail`` in ``signoff/pending``).
+``signoff run signoff/core.toml --only faults`` runs the ``hold_step`` row on
+the patched copy and finds it failed at all three corners (step_a; step_b, on
+the clean ``hold_b``, stays at the clean figures).

@@ -57,6 +57,9 @@ proc TOPHOP {d y} {
 # strip top m2hi, gate pad centre gy, S/D metal1 m1lo..m1hi up to m1x, ring metal1
 # outer rx/ry (0.16 wide), bounding box bx/by
 set G(n_5p5_0p13) {sd 0.255 m2lo -2.455 m2hi 2.775 gy -2.940 ghw 0.100 m1lo -2.520 m1hi 2.840 m1x 0.385 rx 0.845 ry 3.480 bx 0.945 by 3.580}
+# wide S/D (gate_to_diffcont 0.39): strips 0.2 um further out, heights unchanged
+set G(n_5p5_0p13_w) {sd 0.455 m2lo -2.455 m2hi 2.775 gy -2.940 ghw 0.100 m1lo -2.520 m1hi 2.840 m1x 0.585 rx 1.045 ry 3.480 bx 1.145 by 3.580}
+set G(n_1p5_0p13_w) {sd 0.455 m2lo -0.455 m2hi 0.775 gy -0.940 ghw 0.100 m1lo -0.520 m1hi 0.840 m1x 0.585 rx 1.045 ry 1.480 bx 1.145 by 1.580}
 set G(n_2p75_0p13) {sd 0.255 m2lo -1.080 m2hi 1.400 gy -1.565 ghw 0.100 m1lo -1.145 m1hi 1.465 m1x 0.385 rx 0.845 ry 2.105 bx 0.945 by 2.205}
 set G(n_1p5_0p13) {sd 0.255 m2lo -0.455 m2hi 0.775 gy -0.940 ghw 0.100 m1lo -0.520 m1hi 0.840 m1x 0.385 rx 0.845 ry 1.480 bx 0.945 by 1.580}
 set G(n_1_0p13) {sd 0.255 m2lo -0.205 m2hi 0.525 gy -0.690 ghw 0.100 m1lo -0.270 m1hi 0.590 m1x 0.385 rx 0.845 ry 1.230 bx 0.945 by 1.330}
@@ -80,8 +83,15 @@ set G(p_0p46_0p5) {sd 0.440 m2lo -0.040 m2hi 0.360 gy -0.420 ghw 0.140 m1lo 0.00
 set G(p_4_0p5) {sd 0.440 m2lo -1.810 m2hi 2.130 gy -2.190 ghw 0.140 m1lo -1.770 m1hi 2.090 m1x 0.590 rx 1.030 ry 2.730 bx 1.410 by 3.110}
 
 set M1ONLY {mn_sw mp_sw mn_mx mn_indd}
+# rail devices whose S/D face a hold or floating node: their metal1 strips sit
+# 0.65 um apart, not 0.25
+set WIDESD {mn_sw mn_indd}
 
-proc gkey {k w l} { return ${k}_[string map {. p} $w]_[string map {. p} $l] }
+proc gkey {k w l {name ""}} {
+    set key ${k}_[string map {. p} $w]_[string map {. p} $l]
+    if {$name in $::WIDESD} { append key _w }
+    return $key
+}
 proc gget {key f} { global G; return [dict get $G($key) $f] }
 
 # rows have a vdd rail at the bottom and a vss rail on top, both 0.5 um, and their
@@ -90,7 +100,7 @@ proc gget {key f} { global G; return [dict get $G($key) $f] }
 # or a net name (floating ring tied to the D or S strip named by tie)
 proc dev {name k w l d row body {tie ""}} {
     global SG SFX DEV ROW
-    set key [gkey $k $w $l]
+    set key [gkey $k $w $l $name]
     set yb [dict get $ROW($row) y]
     set h [dict get $ROW($row) h]
     set ry [gget $key ry]
@@ -109,6 +119,7 @@ proc dev {name k w l d row body {tie ""}} {
     # and hold, and the dummy's rail device between rail and its floating plate
     set sdvia {}
     if {$name in $::M1ONLY} { set sdvia {viasrc 0 viadrn 0} }
+    if {$name in $::WIDESD} { lappend sdvia gate_to_diffcont 0.39 }
     magic::gencell sg13g2::sg13_lv_${k}mos $inst w $w l $l nf 1 guard 1 topc 0 \
         diff_gate_space 0.16 gate_to_polycont 0.35 {*}$sdvia
     select cell $inst
@@ -126,7 +137,7 @@ proc dev {name k w l d row body {tie ""}} {
         set rx [gget $key rx]
         R m1 [expr {$d - $rx}] [expr {$yc + $ry - 0.16}] [expr {$d + $rx}] [expr {$yb + $h - 0.25}]
     }
-    if {$sdvia ne ""} {
+    if {$name in $::M1ONLY} {
         set vy [expr {$yc - [gget $key m1hi] + 0.15}]
         dict set DEV($name) sdy $vy
         foreach s {-1 1} {
@@ -330,7 +341,7 @@ proc rowplace {row d0 devs} {
     set prev ""
     foreach dv $devs {
         lassign $dv name k w l body tie
-        set key [gkey $k $w $l]
+        set key [gkey $k $w $l $name]
         if {$prev ne ""} {
             if {$prev eq "p" && $k eq "p"} {
                 set d [expr {$d + 1.9}]
