@@ -32,10 +32,14 @@ xtiming clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd vss ca
 xbias enable vbn vdd vss bias
 xbuf buf_in out_buf out_buf vbn enable vdd vss buffer
 
-* fixtures: dac array on the buffer output, top plate and replica at vref
+* fixtures: dac array on the buffer output, top plate 6 mV above its replica
+* At equal inputs every SAR-pair decision of the hold is metastable, which no
+* conversion repeats, and on the extracted comparator ngspice stopped in the
+* latch's reset (doc/notes/hold_bench_timestep.rst).
 xcdac out_buf vss cap_cmim w=40.8u l=40.8u
 vref_src ref_in 0 {vref}
-rtop ref_in top 10k
+vtop_src top_in 0 {vref + 0.006}
+rtop top_in top 10k
 rref ref_in top_ref 10k
 xctop top vss cap_cmim w=36.5u l=36.5u
 xcref top_ref vss cap_cmim w=36.5u l=36.5u

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started. Each finding
-below gives the failing case, its severity, the fix, and the test or run that covers it. Figures
-come from schematic simulations (no layout exists yet) and name their run.
+below gives the failing case, its severity, the fix, and the test or run that covers it. Each
+figure names its run. ``sample_hold`` and ``comparator`` are drawn; "extracted" marks a run in
+which both are simulated from their extraction and every other block from its schematic, and
+"schematic" a run before they were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -20,21 +22,24 @@ come from schematic simulations (no layout exists yet) and name their run.
      - blocker
      - Main NMOS about 5 um into 3 pF; the NMOS dummy has its own antiphase bootstrap,
        referred to the rail and frozen once on.
-     - Pedestal bench at 0.65 and 0.955 V: -0.05 to -0.15 mV at tt, ss_cold and ff_hot. The stored-error row at ff_hot, 10 mA, is in the sign-off run.
+     - Pedestal bench at 0.65 and 0.955 V: -0.05 to -0.15 mV at tt, ss_cold and ff_hot (schematic); -0.16 to +0.12 mV (extracted, ``doc/notes/sample_hold_bootstrap_wiring.rst``). Stored error in the clean-clone run of f2a02ac (extracted): 1.63 mV at most, at ff_hot, 10 mA.
    * - R2
      - A PMOS well on the rail couples the rail's recovery into the hold node (13 fF against
        2.1 pF, about 2.2 mV).
      - blocker
      - Switch and dummy wells on ``vdd``; the drawn core keeps rail-to-hold capacitance at
        2 fF or less.
-     - Not run yet: it needs the drawn core and the hold bench on the extracted netlist.
-       The wells are on ``vdd`` in ``spice/sample_hold.spice``.
+     - The wells are on ``vdd`` in ``spice/sample_hold.spice`` and the drawn block. Extraction
+       of the drawn ``sample_hold``: 0.735 fF from ``rail`` to each hold node. Row
+       ``hold_step`` of ``signoff/core.toml`` (350 mV rail recovery while holding, both blocks
+       extracted): 0.164, 0.149 and 0.178 mV at tt, ss_cold and ff_hot against 0.25 mV
+       (``signoff sim``, ``doc/notes/sample_hold_layout_coupling.rst``).
    * - R3
      - PMOS off leakage at ff, 85 C, 1.14 V with the rail back at 1.1 V drifts the hold node
        by up to 5.5 mV in 2 us; the ff_hot corner at 1.26 V hides it.
      - major
      - PMOS of 4 squares or fewer at L 0.5 um or more, 3 pF hold capacitor.
-     - Hold bench at ff_hot (1.26 V, 85 C): 0.338 mV at 0.65 V and 0.403 mV at 0.955 V. The 1.14 V case is the row hold_drift_low_supply: 0.302 and 0.351 mV. The 125 C stretch row is in the sign-off run; at ff, 125 C, 1.14 V the crossing run gives 0.844 and 1.029 mV against the 3 mV stretch row (``doc/crossings.rst``).
+     - Hold bench at ff_hot (1.26 V, 85 C), 0.65 and 0.955 V held: 0.338 and 0.403 mV (schematic), 0.162 and 0.192 mV (extracted, clean-clone run of f2a02ac). The 1.14 V case is the row hold_drift_low_supply: 0.302 and 0.351 mV (schematic), 0.165 and 0.289 mV (extracted). The 125 C stretch row at ff_hot: 0.443 and 0.725 mV (extracted); at ff, 125 C, 1.14 V the crossing run gives 0.844 and 1.029 mV against the 3 mV stretch row (schematic, ``doc/crossings.rst``).
    * - R4
      - SAR kickback on the floating top plate against a stiff ``vref`` input gives a fixed
        code offset of 1 to 2 LSB.
@@ -46,7 +51,7 @@ come from schematic simulations (no layout exists yet) and name their run.
      - The idle comparator pair's floating source conducts back into the latch.
      - major
      - Series switches, opened by the mode, between each pair's drains and the latch.
-     - Offset bench in both modes with the idle pair at its real gate voltages, 30 samples at tt: sigma 2.20 and 2.56 mV (capture pair, 0.65 and 1.0 V), 1.91 and 2.76 mV (SAR pair). Decision for 1 mV at ss_cold: 2.0 to 2.17 ns after the comparator clock (nominal).
+     - Offset bench in both modes with the idle pair at its real gate voltages, 30 samples at tt: sigma 2.20 and 2.56 mV (capture pair, 0.65 and 1.0 V), 1.91 and 2.76 mV (SAR pair), schematic; 2.25 and 2.84 mV, 1.89 and 2.66 mV (extracted, clean-clone run of f2a02ac). Without mismatch the drawn pairs keep -0.01 mV (capture) and +0.07 / +0.05 mV (SAR) at 0.65 / 1.0 V (offset bench, extracted, ``doc/notes/comparator_layout_symmetry.rst``). Decision for 1 mV: 2.24 ns at most over the three corners (extracted, row ``decision_time`` of ``signoff/core.toml``).
    * - R6
      - Length mismatch of L 0.13 um input pairs gives about 3 mV sigma alone.
      - major
@@ -63,7 +68,7 @@ come from schematic simulations (no layout exists yet) and name their run.
        7 mV.
      - major
      - Mux time constant 1 ns or less, buffer input 3 % of the hold capacitor or less.
-     - Hold bench holder swap (``swap_mv``): +0.78 and -0.18 mV at 0.65 and 0.955 V (tt), +0.76 and +0.02 mV (ss_cold), +0.78 and -0.39 mV (ff_hot).
+     - Hold bench holder swap (``swap_mv``), schematic: +0.78 and -0.18 mV at 0.65 and 0.955 V (tt), +0.76 and +0.02 mV (ss_cold), +0.78 and -0.39 mV (ff_hot). Extracted (clean-clone run of f2a02ac, 85 C): +6.68 and +10.68 mV (tt), +7.34 and +8.93 mV (ss_cold), +3.07 and +3.94 mV (ff_hot), read 2 ns after the swap while the mux bootstrap still draws its charge from ``buf_in``; not recovered, ``sample_hold_extracted`` in ``signoff/pending``. The droop bench's ``hold_loss_mv`` on the same core is 0.34 to 0.45 mV.
    * - R9
      - An NMOS input pair in strong inversion leaves the tail 0.05 V at 0.65 V, ss, -40 C.
      - major
@@ -108,20 +113,20 @@ A second reading of the plan found four more cases.
      - blocker
      - A configuration of kind analog for the drawn core, with DRC, LVS and the droop and
        hold benches on the extracted netlist.
-     - Not built yet: the core has no layout. Listed in ``signoff/pending``.
+     - ``signoff/core.toml`` (kind analog): DRC and LVS of both drawn blocks, their extraction, and the own rows ``hold_step`` and ``decision_time`` on the extracted blocks. ``signoff/horde.toml`` names both layouts, so the droop, hold, offset and pedestal benches simulate the extracted core (``doc/layout_sample_hold.rst``, ``doc/layout_comparator.rst``).
    * - S2
      - Hold drift is never judged at ff, 85 C and 1.14 V, where the PMOS off gate drive is
        lowest and leakage 10 to 20 times higher than at 1.26 V.
      - major
      - A row of the project's own at ff, 85 C, 1.14 V holding the drift to 1 mV.
-     - The row hold_drift_low_supply of ``signoff/horde.toml``: 0.91 mV at 0.65 V and 0.31 mV at 0.955 V held (hold bench, ff, 85 C, 1.14 V, schematic). The extracted core is not drawn yet.
+     - The row hold_drift_low_supply of ``signoff/horde.toml`` (hold bench, ff, 85 C, 1.14 V): 0.302 and 0.351 mV at 0.65 and 0.955 V held (schematic), 0.165 and 0.289 mV (extracted, clean-clone run of f2a02ac).
    * - S3
      - The droop bench accepts any droop of 45 to 350 mV, so a bench that never goes below
        0.76 V passes and the range down to 0.65 V is never exercised.
      - major
      - The droop bench withholds its figures unless 10 mA gives 45 to 60 mV and 60 mA gives
        330 to 350 mV.
-     - The droop deck withholds its figures outside those windows. At tt the bench gives 53.9 and 342.9 mV; at ss_cold 24.8 and 315.6 mV and at ff_hot 102.9 mV for 10 mA, so those figures are withheld until the pass array is tuned per corner (``signoff/pending``).
+     - The droop deck withholds its figures outside those windows. With the pass units servoed to a bench-referenced current (V5) the bench gives 52.5 to 52.6 mV for 10 mA and 338.7 to 338.9 mV for 60 mA at all three corners (extracted, clean-clone run of f2a02ac), so no figure is withheld.
    * - S4
      - Arming while ``trig`` is still high from an earlier droop either converts the
        recovering rail or misses the next droop.
@@ -210,8 +215,9 @@ each named with its bench and corner.
      - The mux charge trims were fitted on the pedestal bench at tt, at nominal matching.
      - minor
      - Pedestal over mismatch.
-     - Row ``pedestal_mismatch``, 30 samples at tt and 0.955 V, schematic: 0.183 mV for the
-       worst sample against 0.5 mV (``signoff sim``).
+     - Row ``pedestal_mismatch``, 30 samples at tt and 0.955 V: 0.183 mV for the worst sample
+       against 0.5 mV (schematic, ``signoff sim``), 0.154 mV (extracted, clean-clone run of
+       f2a02ac).
    * - V9
      - The rows at ss_cold and ff_hot are judged with the controller in Icarus.
      - major
@@ -225,6 +231,7 @@ each named with its bench and corner.
      - major
      - Measured in the slot bench (``decision_bias_mv``,
        ``doc/notes/capture_timing_decision_bias.rst``).
-     - Slot bench: +0.475 mV (tt) and +0.325 mV (ss_cold) against the 0.1 mV aim; at ff_hot
-       the flip lies outside the 0.6 mV scan. Cause not yet separated; listed in
-       ``signoff/pending``.
+     - Slot bench, schematic: +0.475 mV (tt) and +0.325 mV (ss_cold) against the 0.1 mV aim;
+       at ff_hot the flip lies outside the 0.6 mV scan. Extracted, tt: the flip lies outside
+       the scan as well, the fresh node still reading 1.3 to 3.1 mV low at the comparator
+       clock. Not fixed; listed in ``signoff/pending``.

@@ -45,3 +45,24 @@ aperture. Both effects need a run that separates them: one with
 Decisions near the flip point take 2.7 to 2.8 ns at tt, at the strobe, so one
 step next to the flip can fall into the no-decision case, which reads as
 higher. The flip point can therefore sit up to 0.05 mV low.
+
+On the extracted core
+---------------------
+
+Slot bench at tt with ``sample_hold`` and ``comparator`` extracted (``signoff sim
+signoff/horde.toml slot --corner tt``, 10.9 CPU-minutes): ``slot_errors`` = 6 and
+``bias_errors`` = 2. The bench takes the expected decision from the hold nodes at the
+comparator clock, and on the drawn core those nodes are still moving then: a fresh sample
+reads 1.3 to 3.1 mV below the value it holds a slot later, and a holder sits between 0.7 mV
+below and 1.0 mV above its rail level. The three slots counted wrong (2, 11 and 15, two counts each) had
+hold-node differences of 0.35 to 1.08 mV at the comparator clock, and in each the kept
+branch is the one whose rail level was lower, 1 or 2 mV apart; every one of the 19 main
+slots decided as the rail levels say. In both bias captures the fresh sample is judged
+lower in the first slot of the scan, so the bias lies beyond 0.6 mV and no figure is
+printed.
+
+Two scratch runs on the same folder: ``cbuf_in`` at 1 fF in place of 60 fF gave 8 slot
+errors, the comparator window started one delay cell later (``clk_d2``) gave 4; both left
+``bias_errors`` at 2. The fresh node's settling at the comparator clock is the larger part;
+the bench's reference would have to be read after the kick returns to judge the drawn core.
+Not yet fixed; listed under ``decision_bias`` in ``signoff/pending``.
