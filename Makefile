@@ -120,7 +120,7 @@ CROSSING_AT_buffer_loop := --at vin=0.65,0.955
 
 .PHONY: crossings $(CROSSING_RUNS)
 
-crossings: build
+crossings: build layout
 	@$(MAKE) --no-print-directory -k -j3 $(CROSSING_RUNS)
 
 $(CROSSING_RUNS):

@@ -63,3 +63,12 @@ ff_hot       0.145 / 0.171     0.443 / 0.725     0.165 / 0.289
 
 Where a case had finished before the fix, its drift moved by 0.02 mV at most (ff_hot, 85 C,
 0.955 V: 0.192 against 0.171 mV).
+
+Not fixed: in the clean-clone run of cc0bca3, with the comparator's drain loads balanced
+(SAR pair offset +0.07 mV without mismatch) and the sample_hold switch contacts spaced, the
+125 C stretch case at ss_cold, 0.955 V stopped the same way at 1.167 us, 6.7 ns after a
+falling edge, and two droop runs stopped between ``droop_done`` and the DAC's sampling,
+while the comparator fires with ``top`` and ``top_ref`` both at ``vref`` (tt, 30 mA at
+465 ns; ff_hot, 60 mA at 364 ns). The 6 mV input removes the stops only where the bench
+sets the SAR pair's input; in the whole circuit the comparator still fires on equal inputs
+before a conversion. Listed in ``signoff/pending``.
