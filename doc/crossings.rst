@@ -42,7 +42,9 @@ bias                      startup          one run
 ========================= ================ ===========================================
 
 All figures below are from ``make crossings`` at commit 50ff6da, on the schematic at nominal
-matching. The whole target took 83.6 CPU minutes (28 minutes of wall time). Limits are the
+matching, before ``sample_hold`` and ``comparator`` were drawn. ``bench/crossings.toml`` now
+names their layouts, so the next ``make crossings`` simulates their extraction; it has not been
+run on the drawn core (``crossing_aims`` in ``signoff/pending``). The whole target took 83.6 CPU minutes (28 minutes of wall time). Limits are the
 specification's rows where one applies, and otherwise the plan's budgets and the checks that
 the decks print.
 

@@ -31,75 +31,75 @@ once it is on, so that it cancels the main switch's charge at every rail level. 
 
 ## Results
 
-sample_hold and comparator are now drawn (`make layout`, `doc/layout_sample_hold.rst`, `doc/layout_comparator.rst`) and every bench that holds them simulates their extraction; `signoff/core.toml` judges them alone. The clean-clone `.ci/run` of commit f2a02ac (empty HOME) took 2644 s on 8 cores and 229 CPU-minutes: core SIGNOFF OPEN (hold_step 0.263 mV at ff_hot against 0.25), horde SIGNOFF FAIL on one hold-drift run that stopped with timestep too small (ss_cold, 85 C, 0.65 V); that row is on `signoff/pending` since, and CI has not been rerun. Extracted-core figures of that run: code error at most 3.89 mV, stored error at most 1.63 mV, droop_done 40.1 to 40.5 ns, supply current 287 to 290 uA at tt, hold drift 0.058 to 0.192 mV in the runs that finished. The table below is of the schematic, from the earlier run.
+`sample_hold` and `comparator` are drawn (`make layout`, `doc/layout_sample_hold.rst`,
+`doc/layout_comparator.rst`), and every bench that holds them simulates their extraction; the
+other blocks are simulated from their schematics (signoff's tables call such a run "schematic").
+`signoff/core.toml` judges the two drawn blocks alone: DRC, LVS, extraction and its rows
+`hold_step` (0.164, 0.149 and 0.178 mV at tt, ss_cold and ff_hot against 0.25 mV) and
+`decision_time` (2.24 ns at most against 2.5 ns), and it catches the planted hold wire beside the
+rail.
 
-Every figure comes from a simulation of the schematic (no layout is drawn yet). At tt every
-whole-circuit run has the controller as kit-cell transistors, so the supply current includes
-it. At ss_cold and ff_hot the controller runs as its mapped gate netlist in `d_cosim` under
-Icarus with every analog block on transistors (`doc/notes/controller_views.rst`), and the supply
-current there leaves the controller out. The row figures below come from the `signoff run` of
-`.ci/run` in a clean clone of commit a1f0cc1 with an empty HOME; the commits after it change
-only documents, the pending list's own items and the crossings configuration outside CI. The
-droop bench's own figures come from `signoff sim` runs of the same blocks.
+At tt every whole-circuit run has the controller as kit-cell transistors, so the supply current
+includes it. At ss_cold and ff_hot the controller runs as its mapped gate netlist in `d_cosim`
+under Icarus with every analog block on transistors (`doc/notes/controller_views.rst`), and the
+supply current there leaves the controller out.
+
+The figures below come from the clean-clone `.ci/run` of commit cc0bca3 (empty HOME). core
+gave SIGNOFF PASS; horde gave SIGNOFF FAIL, because two droop runs stopped in ngspice with
+timestep too small (tt, 30 mA and ff_hot, 60 mA; `doc/notes/hold_bench_timestep.rst`). Those
+rows stand in `signoff/pending` since, and the next clean-clone run is recorded under CI time.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| code error, 10/30/60 mA | 8 mV | 1.44, 0.24, 3.06 | 2.60, 3.84, 0.82 | 2.46, 3.57, 0.86 | droop |
-| stored-droop error, 10/30/60 mA | 3 mV | 0.10, 0.70, 0.59 | 0.35, 0.40, 0.32 | 1.24, 0.99, 0.78 | droop |
-| droop_done after the minimum, 10/30/60 mA | 0 to 60 ns | 30.5, 40.5, 40.4 | 30.3, 40.4, 40.3 | 40.2, 40.2, 40.2 | droop |
-| supply current, 10/30/60 mA | 430 uA | 271, 270, 269 | | | droop |
-| code error, 30 mA, falling-edge minimum | 8 mV | 1.80 | | | droop, `dldo_fall` = 1 |
+| code error, 10/30/60 mA | 8 mV | 1.42, stopped, 3.07 | 2.61, 3.88, 0.74 | 2.48, 3.63, stopped | droop |
+| stored-droop error, 10/30/60 mA | 3 mV | 0.67, stopped, 0.57 | 0.10, 0.17, 0.30 | 1.61, 1.37, stopped | droop |
+| droop_done after the minimum, 10/30/60 mA | 0 to 60 ns | 40.5, stopped, 40.5 | 40.3, 40.3, 40.3 | 40.2, 40.2, stopped | droop |
+| supply current, 10/30/60 mA | 430 uA | 291, stopped, 288 | | | droop |
+| code error, 30 mA, falling-edge minimum | 8 mV | 1.76 | | | droop, `dldo_fall` = 1 |
 | droop_done, falling-edge minimum | 0 to 60 ns | 40.3 | | | droop, `dldo_fall` = 1 |
-| hold drift, 2 us at 85 C, 0.65/0.955 V held | 1 mV | 0.097, 0.090 | 0.059, 0.035 | 0.338, 0.403 | hold |
-| hold drift at 1.14 V, 85 C, 0.65/0.955 V | 1 mV | | | 0.302, 0.351 | hold |
-| hold drift, 2 us at 125 C (stretch), 0.65/0.955 V | 3 mV | 0.140, 0.202 | 0.006, 0.016 | 1.101, 1.288 | hold |
-| comparator offset sigma, 30 samples | 4 mV | 1.91 to 2.76 | | | offset |
+| hold drift, 2 us at 85 C, 0.65/0.955 V held | 1 mV | 0.058, 0.170 | 0.020, 0.099 | 0.164, 0.192 | hold |
+| hold drift at 1.14 V, 85 C, 0.65/0.955 V | 1 mV | | | 0.166, 0.289 | hold |
+| hold drift, 2 us at 125 C (stretch), 0.65/0.955 V | 3 mV | 0.197, 0.042 | 0.233, stopped | 0.445, 0.725 | hold |
+| comparator offset sigma, 30 samples | 4 mV | 1.89 to 2.84 | | | offset |
 | buffer offset sigma, 30 samples | 1.5 mV | 1.20 | | | buffer_dc |
-| buffer phase margin | 55 deg | 64.3, 64.4 | 66.3, 67.4 | 61.4, 61.8 | buffer_loop |
-| bias start-up | 5 us | 1.83 to 2.08 over the three corners | | | startup |
+| pedestal over mismatch, 30 samples, 0.955 V | 0.5 mV | 0.140 | | | pedestal |
+| buffer phase margin, 0.65/0.955 V | 55 deg | 64.4, 64.3 | 67.4, 66.3 | 61.4, 61.8 | buffer_loop |
+| bias start-up | 5 us | 1.88 | 2.08 | 1.83 | startup |
 
-The offset sigma spans both modes and both common modes (capture pair 2.20 and 2.56 mV, SAR
-pair 1.91 and 2.76 mV at 0.65 and 1.0 V).
+The offset sigma spans both modes and both common modes (capture pair 2.25 and 2.84 mV, SAR
+pair 1.89 and 2.66 mV at 0.65 and 1.0 V).
 
-The row `pedestal_mismatch` (pedestal after dummy cancellation over 30 mismatch samples at tt and
-0.955 V, limit 0.5 mV) came after that run. Its `signoff sim` gave 0.183 mV for the worst sample
-(sigma 0.018 mV), schematic, in 5.3 CPU-minutes.
-
-Own figures of the droop bench, 10/30/60 mA; the first three rows from `signoff sim` runs of the schematic before the core was drawn, the last two from the clean-clone run of f2a02ac with both core blocks extracted:
+Own figures of the droop bench in the same run, 10/30/60 mA:
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| bench droop (mV) | 52.6, 157.8, 338.9 | 52.6, 157.8, 338.8 | 52.5, 157.6, 338.9 |
-| conversion error, code against the held value (mV) | -1.42, 0.41, -2.49 | 2.19, 4.20, 1.12 | 3.63, 4.52, 1.63 |
-| hold loss until the DAC samples (mV) | 0.068, 0.042, 0.005 | 0.090, 0.054, 0.013 | 0.029, 0.027, -0.015 |
-| conversion error, extracted core (mV) | -0.81, 0.42, 1.31 | 2.58, 3.95, 0.91 | 3.96, 4.82, 1.44 |
-| hold loss until the DAC samples, extracted core (mV) | 0.426, 0.386, 0.436 | 0.392, 0.447, 0.356 | 0.337, 0.407, 0.405 |
+| bench droop (mV) | 52.6, stopped, 338.9 | 52.6, 157.9, 338.7 | 52.5, 157.6, stopped |
+| conversion error, code against the held value (mV) | -0.81, stopped, -2.63 | 2.63, 3.98, 0.98 | 3.95, 4.86, stopped |
+| hold loss until the DAC samples (mV) | 0.414, stopped, 0.368 | 0.324, 0.413, 0.294 | 0.322, 0.363, stopped |
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which `.ci/run`
 prints.
 
 ### CI time
 
-The last clean-clone `.ci/run` (commit f2a02ac, empty HOME, both core blocks extracted) exited 2:
-core SIGNOFF OPEN, horde SIGNOFF FAIL on one hold-drift run that stopped in ngspice (its row is on
-`signoff/pending` since, not rerun). It took 2644 s on 8 cores and 229 CPU-minutes of user time:
-within the 240 core-minutes allowed but over the 150 aimed at, so a 2-core machine would need about
-115 minutes against CI's 120 (`ci_time` in `signoff/pending`). The runs of each bench in that run,
-with their wall time from the run folders (other runs shared the cores, so each is somewhat above
-its CPU time):
+The clean-clone `.ci/run` of cc0bca3 took 2750 s on 8 cores and 257 CPU-minutes of user time,
+over the 240 core-minutes allowed and the 150 aimed at, with three runs cut short by their stops
+(`ci_time` in `signoff/pending`); a 2-core machine would need about 130 minutes against CI's 120.
+The runs of each bench in that run, with their wall time from the run folders (other runs shared
+the cores, so each is somewhat above its CPU time):
 
 | Configuration | Bench | Runs | Minutes, all runs | Longest run |
 | --- | --- | --- | --- | --- |
-| horde | droop, tt, kit-cell controller | 4 | 71.8 | 19.0 |
-| horde | droop, ss_cold and ff_hot, co-simulated controller | 6 | 30.1 | 5.2 |
-| horde | hold | 14 | 91.4 | 9.8 |
-| horde | offset (30 samples in each of four cases) | 120 | 19.7 | 0.3 |
-| horde | pedestal (30 samples) | 30 | 8.4 | 0.4 |
-| horde | buffer_dc (30 samples) | 30 | 4.3 | 0.2 |
-| horde | startup | 3 | 0.7 | 0.3 |
-| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.3 | 0.0 |
-| core | hold_step, and the planted fault hold_wire_rail | 3 + 3 | 8.4 | 1.5 |
-| core | decision | 6 | 1.0 | 0.2 |
+| horde | droop, tt, kit-cell controller | 4 | 71.9 | 20.2 |
+| horde | droop, ss_cold and ff_hot, co-simulated controller | 6 | 29.0 | 5.4 |
+| horde | hold | 14 | 115.1 | 10.4 |
+| horde | offset (30 samples in each of four cases) | 120 | 20.3 | 0.2 |
+| horde | pedestal (30 samples) | 30 | 6.7 | 0.3 |
+| horde | buffer_dc (30 samples) | 30 | 3.7 | 0.2 |
+| horde | startup | 3 | 0.6 | 0.2 |
+| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.2 | 0.0 |
+| core | hold_step, and the planted fault hold_wire_rail | 3 + 3 | 8.9 | 1.6 |
+| core | decision | 6 | 1.2 | 0.3 |
 
 ## Use
 
