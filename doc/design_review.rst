@@ -91,7 +91,7 @@ which both are simulated from their extraction and every other block from its sc
      - major
      - The hold bench runs the core alone; whole-circuit runs start from an operating point,
        arm shortly before the step, stop at ``ready`` and save only measured nodes.
-     - With the controller co-simulated at ss_cold and ff_hot (V1), the ss_cold run at 60 mA takes about 3 to 4 CPU-minutes; a tt run with the transistor controller takes about 17. The README keeps each bench's runs and time from the clean-clone run; that of cc0bca3 took 257 CPU-minutes, over the 240 allowed (``ci_time`` in ``signoff/pending``).
+     - With the controller co-simulated at ss_cold and ff_hot (V1), the ss_cold run at 60 mA takes about 3 to 4 CPU-minutes; a tt run with the transistor controller takes about 17. The README keeps each bench's runs and time from the clean-clone run; that of 55d3bf2 took 222 CPU-minutes, over the 150 aimed at (``ci_time`` in ``signoff/pending``).
 
 Second review
 -------------
@@ -163,7 +163,7 @@ each named with its bench and corner.
      - Droop at ss_cold, 60 mA: 3 min 18 s of CPU co-simulated against 14 min 50 s with the
        transistor controller. Hold at tt, 85 C, 0.65 V: 14.5 CPU-minutes before, about
        5 after on the schematic, 6 to 8 on the drawn core. Offset: 6.6 CPU-s a sample. The
-       clean-clone run of cc0bca3 took 257 CPU-minutes, over the 240 allowed (``ci_time`` in
+       clean-clone run of 55d3bf2 took 222 CPU-minutes, over the 150 aimed at (``ci_time`` in
        ``signoff/pending``); the README keeps each bench's share.
    * - V2
      - The holder fell below the rail's minimum after it was taken (60 mA, tt: 2.4 mV), and

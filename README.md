@@ -47,7 +47,8 @@ supply current there leaves the controller out.
 The figures below come from the clean-clone `.ci/run` of commit cc0bca3 (empty HOME). core
 gave SIGNOFF PASS; horde gave SIGNOFF FAIL, because two droop runs stopped in ngspice with
 timestep too small (tt, 30 mA and ff_hot, 60 mA; `doc/notes/hold_bench_timestep.rst`). Those
-rows stand in `signoff/pending` since, and the next clean-clone run is recorded under CI time.
+rows stand in `signoff/pending` since; the clean-clone run of 55d3bf2 that followed gave the
+same figures and exited 0 (CI time below).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -82,24 +83,29 @@ prints.
 
 ### CI time
 
-The clean-clone `.ci/run` of cc0bca3 took 2750 s on 8 cores and 257 CPU-minutes of user time,
-over the 240 core-minutes allowed and the 150 aimed at, with three runs cut short by their stops
-(`ci_time` in `signoff/pending`); a 2-core machine would need about 130 minutes against CI's 120.
+The clean-clone `.ci/run` of commit 55d3bf2 (empty HOME; the same circuits and benches as
+cc0bca3, with the stopped droop runs on `signoff/pending`) exited 0: core SIGNOFF PASS, horde
+SIGNOFF OPEN, the same runs stopping at the same points. It took 2682 s on 8 cores and 222
+CPU-minutes of user time: within the 240 core-minutes allowed but over the 150 aimed at, so a
+2-core machine would need about 111 minutes against CI's 120 (`ci_time` in `signoff/pending`).
 The runs of each bench in that run, with their wall time from the run folders (other runs shared
-the cores, so each is somewhat above its CPU time):
+the cores, so each is somewhat above its CPU time; two droop runs and one hold run are cut short
+by their stops):
 
 | Configuration | Bench | Runs | Minutes, all runs | Longest run |
 | --- | --- | --- | --- | --- |
-| horde | droop, tt, kit-cell controller | 4 | 71.9 | 20.2 |
-| horde | droop, ss_cold and ff_hot, co-simulated controller | 6 | 29.0 | 5.4 |
-| horde | hold | 14 | 115.1 | 10.4 |
-| horde | offset (30 samples in each of four cases) | 120 | 20.3 | 0.2 |
-| horde | pedestal (30 samples) | 30 | 6.7 | 0.3 |
+| horde | droop, tt, kit-cell controller | 4 | 66.9 | 20.6 |
+| horde | droop, ss_cold and ff_hot, co-simulated controller | 6 | 23.6 | 4.4 |
+| horde | hold | 14 | 94.3 | 8.0 |
+| horde | offset (30 samples in each of four cases) | 120 | 17.3 | 0.2 |
+| horde | pedestal (30 samples) | 30 | 5.3 | 0.2 |
 | horde | buffer_dc (30 samples) | 30 | 3.7 | 0.2 |
 | horde | startup | 3 | 0.6 | 0.2 |
-| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.2 | 0.0 |
-| core | hold_step, and the planted fault hold_wire_rail | 3 + 3 | 8.9 | 1.6 |
-| core | decision | 6 | 1.2 | 0.3 |
+| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.3 | 0.0 |
+| core | hold_step, and the planted fault hold_wire_rail | 3 + 3 | 8.7 | 1.6 |
+| core | decision | 6 | 1.4 | 0.3 |
+
+The cc0bca3 run before it took 257 CPU-minutes for the same runs on a more loaded machine.
 
 ## Use
 
