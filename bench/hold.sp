@@ -33,9 +33,9 @@ xbias enable vbn vdd vss bias
 xbuf buf_in out_buf out_buf vbn enable vdd vss buffer
 
 * fixtures: dac array on the buffer output, top plate 6 mV above its replica
-* At equal inputs every SAR-pair decision of the hold is metastable, which no
-* conversion repeats, and on the extracted comparator ngspice stopped in the
-* latch's reset (doc/notes/hold_bench_timestep.rst).
+* At equal inputs the hold's SAR-pair decisions start near the latch's
+* metastable point, which no conversion repeats, and on the drawn comparator
+* ngspice stopped there; one stretch case still stops (doc/notes/hold_bench_timestep.rst).
 xcdac out_buf vss cap_cmim w=40.8u l=40.8u
 vref_src ref_in 0 {vref}
 vtop_src top_in 0 {vref + 0.006}

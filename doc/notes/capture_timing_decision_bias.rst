@@ -49,8 +49,9 @@ higher. The flip point can therefore sit up to 0.05 mV low.
 On the extracted core
 ---------------------
 
-Slot bench at tt with ``sample_hold`` and ``comparator`` extracted (``signoff sim
-signoff/horde.toml slot --corner tt``, 10.9 CPU-minutes): ``slot_errors`` = 6 and
+Slot bench at tt with ``sample_hold`` and ``comparator`` extracted, as drawn at 0e9dff2,
+before the comparator's drain loads were balanced and the switch contacts spaced
+(``signoff sim signoff/horde.toml slot --corner tt``; the scratch runs below took 10.4 and 10.9 CPU-minutes): ``slot_errors`` = 6 and
 ``bias_errors`` = 2. The bench takes the expected decision from the hold nodes at the
 comparator clock, and on the drawn core those nodes are still moving then: a fresh sample
 reads 1.3 to 3.1 mV below the value it holds a slot later, and a holder sits between 0.7 mV
