@@ -28,7 +28,7 @@ xbuf_en enable en_in vdd vss sg13g2_buf_1
 * capture core
 xsh rail hold_a hold_b buf_in track_a track_b sel_a vdd vss sample_hold
 xcmp hold_a hold_b top top_ref cmp_clk sar out valid vdd vss comparator
-xtiming clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd vss capture_timing
+xtiming clk cap_en sar sar out valid track_a track_b cmp_clk sel_a higher vdd vss capture_timing
 xbias enable vbn vdd vss bias
 xbuf buf_in out_buf out_buf vbn enable vdd vss buffer
 

@@ -66,7 +66,7 @@ xcref top_ref vss cap_cmim w=36.5u l=36.5u
 * blocks on their own supply branches
 vmeas_ct vdd vdd_ct 0
 vmeas_cmp vdd vdd_cmp 0
-xtiming clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd_ct vss capture_timing
+xtiming clk cap_en sar sar out valid track_a track_b cmp_clk sel_a higher vdd_ct vss capture_timing
 xcmp hold_a hold_b top top_ref cmp_clk sar out valid vdd_cmp vss comparator
 
 * controller input

@@ -1,4 +1,4 @@
-.subckt capture_timing clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd vss
+.subckt capture_timing clk cap_en sar conv out valid track_a track_b cmp_clk sel_a higher vdd vss
 
 * delay line
 * The strobe tap follows the comparator's slowest decision, 1 mV at 1.0 V
@@ -34,8 +34,10 @@ xsar_n sar_n sar vdd vss sg13g2_inv_1
 xcap_only cap_only cap_en sar_n vdd vss sg13g2_and2_1
 xd1_n clk_d1_n clk_d1 vdd vss sg13g2_inv_1
 
-* comparator clock, both edges in capture, falling edges only with sar
-xsar_win sar_win sar clk_d1_n clk_end vdd vss sg13g2_and3_1
+* comparator clock, both edges in capture, falling edges only with sar and conv
+* conv is high only over the eight trials, so the SAR pair never decides on
+* the reset top and top_ref; it changes after rising edges, away from the window
+xsar_win sar_win sar conv clk_d1_n clk_end vdd vss sg13g2_and4_1
 xcmp_sel cmp_next sar_win cmp_win cap_only vdd vss sg13g2_mux2_1
 xcmp_buf cmp_clk cmp_next vdd vss sg13g2_buf_2
 cw_cmp_clk cmp_clk vss 20f

@@ -5,7 +5,7 @@
 
 xsh rail hold_a hold_b buf_in track_a track_b sel_a vdd vss sample_hold
 xcmp hold_a hold_b top top_ref cmp_clk sar out valid vdd vss comparator
-xtiming clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd vss capture_timing
+xtiming clk cap_en sar sar out valid track_a track_b cmp_clk sel_a higher vdd vss capture_timing
 xbuf buf_in ain ain vbn enable vdd vss buffer
 xdac ain top top_ref vref sample code7 code6 code5 code4 code3 code2 code1 code0 vdd vss dac
 xbias enable vbn vdd vss bias
