@@ -47,11 +47,19 @@ build/horde_ctrl.spice build/horde_ctrl_gates.v &: build/horde_ctrl.json build/h
 build/horde_ctrl_gates.vvp: build/horde_ctrl_gates.v
 	iverilog -g2012 -s horde_ctrl_cosim -o $@ $<
 
-capture: build
-	signoff sim signoff/horde.toml droop --corner $(CORNER) --at istep=$(STEP) --at dldo_fall=0
+# LOGIC_GATES=1 runs the controller as kit-cell transistors (about five times slower)
+LOGIC_GATES ?= 0
+
+capture: build layout
+	@signoff sim signoff/horde.toml droop -j 1 --out build/signoff/capture --corner $(CORNER) \
+		--at istep=$(STEP) --at dldo_fall=0 --at logic_gates=$(LOGIC_GATES) > build/capture.log 2>&1; \
+		status=$$?; cat build/capture.log; exit $$status
+	@awk '/^droop /{ for (i = 3; i <= NF; i++) { split($$i, kv, "="); sub(",$$", "", kv[2]); f[kv[1]] = kv[2] } } \
+		END { if (!("code" in f) || !("rail_min_v" in f) || !("code_error_mv" in f)) { print "capture: no code in the run"; exit 1 } \
+		printf "code %d, rail minimum %.4f V, code error %.2f mV\n", f["code"], f["rail_min_v"], f["code_error_mv"] }' build/capture.log
 
 # the 60 mA droop with each controller view at one corner; logic_gates=1,0 runs both
-views: build
+views: build layout
 	signoff sim signoff/horde.toml droop -j $(VIEWS_JOBS) --out build/signoff/views-$(CORNER) \
 		--corner $(CORNER) --at istep=0.06 --at dldo_fall=0 --at logic_gates=1,0
 
@@ -93,7 +101,7 @@ signoff: build layout
 
 test: build unit ctrl-edges signoff
 
-droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge: build
+droop hold offset buffer_loop startup pedestal slot buffer_dc code_edge: build layout
 	signoff sim signoff/horde.toml $@ --corner $(CORNER)
 
 # bench rail alone, each corner: droop and pre-step rail for 10, 30 and 60 mA, both edges
@@ -139,7 +147,7 @@ RAIL_SHAPE_SIM = signoff sim signoff/horde.toml rail_shape -j $(RAIL_SHAPE_JOBS)
 
 .PHONY: rail-shapes
 
-rail-shapes: build
+rail-shapes: build layout
 	@status=0; \
 	for corner in ss_cold ff_hot; do \
 		$(RAIL_SHAPE_SIM) --corner $$corner --at delay=3,5,7 --at depth=0.06,0.3 \
