@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 STDCELL_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CTRL_PORTS := clk rst_n enable arm trig higher out droop_done ready timeout \
-	code7 code6 code5 code4 code3 code2 code1 code0 cap_en sar sample
+	code7 code6 code5 code4 code3 code2 code1 code0 cap_en sar sample conv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 STEP ?= 0.03
@@ -58,8 +58,10 @@ views: build
 unit:
 	python3 -m pytest -q tests
 
+# vvp exits 0 whatever the bench finds, so the summary line decides
 ctrl-edges: build/ctrl_edges.vvp
-	vvp -n build/ctrl_edges.vvp
+	vvp -n build/ctrl_edges.vvp | tee build/ctrl_edges.log
+	@grep -qx '0 failed' build/ctrl_edges.log
 
 build/ctrl_edges.vvp: rtl/horde_ctrl.sv tests/ctrl_edges_tb.sv
 	@mkdir -p build

@@ -1,6 +1,6 @@
 * needs droop_start set, and vdd_h, par_vdd and par_vref in the deck
 save v(rail) v(droop_done) v(ready) v(xdut.hold_a) v(xdut.hold_b) v(xdut.sel_a) i(vdd_h)
-+ v(xdut.sample) v(xdut.track_a) v(xdut.track_b)
++ v(xdut.sample) v(xdut.track_a) v(xdut.track_b) v(xdut.cmp_clk) v(xdut.ain)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(par_vdd) v(par_vref)
 stop when v(ready) > 1.0
 run
@@ -28,6 +28,9 @@ let tlast_a = nomeas
 let tlast_b = nomeas
 let hold_a_l = nomeas
 let hold_b_l = nomeas
+let ain_s = nomeas
+let cmp_s = nomeas
+let tstrobe = nomeas
 
 meas tran vpre find v(rail) at=$&droop_start
 meas tran tdone when v(droop_done)=$&half rise=1
@@ -55,9 +58,19 @@ let tlast_a_l = tlast_a + 9e-9
 let tlast_b_l = tlast_b + 9e-9
 meas tran hold_a_l find v(xdut.hold_a) at=$&tlast_a_l
 meas tran hold_b_l find v(xdut.hold_b) at=$&tlast_b_l
+meas tran ain_s find v(xdut.ain) at=$&tsample
+
+* SAR-pair strobes from the DAC's sampling to ready, counted on the samples
+meas tran cmp_s find v(xdut.cmp_clk) at=$&tsample
+meas tran tstrobe when v(xdut.cmp_clk)=$&half rise=1 from=$&tsample
+let npts = length(time)
+let cmp_high = v(xdut.cmp_clk) gt half
+let in_conv = (time gt tsample) and (time lt tready)
+let cmp_rise = cmp_high[1,npts-1] * (1 - cmp_high[0,npts-2]) * in_conv[1,npts-1]
+let sar_strobes = floor(mean(cmp_rise) * length(cmp_rise) + 0.5)
 
 let failed = 0
-foreach name vpre tdone tready vmin tmin hold_a hold_b sel_a iavg tsample hold_a_s hold_b_s sel_s tlast_a tlast_b hold_a_l hold_b_l
+foreach name vpre tdone tready vmin tmin hold_a hold_b sel_a iavg tsample hold_a_s hold_b_s sel_s tlast_a tlast_b hold_a_l hold_b_l ain_s cmp_s tstrobe
   if $name ge nomeas
     echo "measurement $name failed, figures withheld"
     let failed = 1
@@ -91,6 +104,13 @@ let stored_signed_mv = (held - vmin) * 1000
 let code_signed_mv = (vcode - vmin) * 1000
 let conversion_error_mv = (vcode - held_s) * 1000
 let hold_loss_mv = (held_s - held_l) * 1000
+let buffer_error_mv = (ain_s - held_s) * 1000
+let converter_error_mv = (vcode - ain_s) * 1000
+* low from the DAC's sampling to the first strobe after it; 0 if high as it samples
+let strobe_quiet_ns = (tstrobe - tsample) * 1e9
+if cmp_s gt half
+  let strobe_quiet_ns = 0
+end
 
 * minimum after a rising (1) or a falling (0) clk edge
 let phase = tmin - 10e-9 - floor((tmin - 10e-9) / 20e-9) * 20e-9

@@ -38,8 +38,9 @@ xdut vdd 0 rail vref clk rst_n enable arm trig droop_done ready timeout
 
 * reltol 1e-3 halves the run time; hold and buffer nodes agreed with 1e-4 within 0.1 mV
 .option reltol=1e-3
-* the operating point fails at ss_cold (NaN on every node) without a shunt
-.option rshunt=1e13
+* The operating point fails at ss_cold (NaN on every node) without a shunt, and at
+* tt with the co-simulated controller on the drawn core at 1e13.
+.option rshunt=1e12
 .tran 0.5n 1.2u
 
 .control
@@ -73,6 +74,10 @@ if failed eq 0
   echo "stored_signed_mv = $&stored_signed_mv"
   echo "code_signed_mv = $&code_signed_mv"
   echo "conversion_error_mv = $&conversion_error_mv"
+  echo "buffer_error_mv = $&buffer_error_mv"
+  echo "converter_error_mv = $&converter_error_mv"
+  echo "sar_strobes = $&sar_strobes"
+  echo "strobe_quiet_ns = $&strobe_quiet_ns"
   echo "hold_loss_mv = $&hold_loss_mv"
   echo "code = $&code"
   echo "min_after_rising = $&min_after_rising"

@@ -56,7 +56,7 @@ valid    out       high once the latch has decided; low during reset
 capture_timing
 --------------
 
-``.subckt capture_timing clk cap_en sar out valid track_a track_b cmp_clk sel_a higher vdd vss``
+``.subckt capture_timing clk cap_en sar conv out valid track_a track_b cmp_clk sel_a higher vdd vss``
 
 Turns every edge of ``clk`` into one capture slot. Built from kit standard cells
 and own devices.
@@ -68,8 +68,30 @@ idle            ``cap_en`` low, ``sar`` low: both branches track, ``sel_a``
                 high, no comparator clock
 capture         ``cap_en`` high, ``sar`` low: one slot on each ``clk`` edge
 hold and SAR    ``cap_en`` low, ``sar`` high: both branches hold, ``sel_a``
-                frozen, ``cmp_clk`` fires on falling ``clk`` edges only
+                frozen, ``cmp_clk`` fires on falling ``clk`` edges while
+                ``conv`` is high
 =============== ============================================================
+
+======== ========= ==========================================================
+Port     Direction Description
+======== ========= ==========================================================
+clk      in        capture clock, a slot on each edge
+cap_en   in        high: capture
+sar      in        high: hold and SAR; wins over ``cap_en``
+conv     in        high: the SAR pair is strobed on falling ``clk`` edges;
+                   changes only after rising edges
+out      in        comparator decision
+valid    in        comparator has decided
+track_a  out       high: branch A tracks
+track_b  out       high: branch B tracks
+cmp_clk  out       comparator clock
+sel_a    out       high: branch A holds the minimum and drives the buffer
+higher   out       high: the last slot kept its holder
+======== ========= ==========================================================
+
+The SAR strobe window is ``sar & conv & !clk_d1 & clk_end`` (one ``and4``), so the SAR pair
+decides only the eight bits that the controller reads and never on the reset ``top`` and
+``top_ref`` before the DAC samples.
 
 ======================================= ==================================
 Event in a capture slot, ss_cold         After the ``clk`` edge
@@ -146,7 +168,7 @@ horde_ctrl
 ----------
 
 ``.subckt horde_ctrl clk rst_n enable arm trig higher out droop_done ready timeout
-code7 .. code0 cap_en sar sample vdd vss``
+code7 .. code0 cap_en sar sample conv vdd vss``
 
 Synthesised from ``rtl/horde_ctrl.sv`` to kit standard cells by ``make build``. The SAR
 register is also the code register, so ``code7 .. code0`` drive the DAC bits. ``arm`` passes a
@@ -162,5 +184,48 @@ handover ``sar`` high one clock before ``cap_en`` falls, so the timing never pas
 settle   ``sar`` high, ``sample`` high, 8 clocks of buffer settling
 convert  ``sample`` low from a falling edge; one bit a cycle, bit set on a rising
          edge, comparator fired on the falling edge, result read on the next
-         rising edge (``out`` high clears the bit)
+         rising edge (``out`` high clears the bit); ``conv`` high from the rising
+         edge that sets bit 7 to the one that reads bit 0
 ======== ===========================================================================
+
+=========== ========= ======================================================================
+Port        Direction Description
+=========== ========= ======================================================================
+clk         in        capture clock
+rst_n       in        asynchronous reset, low active
+enable      in        low: idle, flags and code cleared on the next rising edge
+arm         in        a rising edge, synchronised, starts a capture from idle
+trig        in        droop flag of the DLDO
+higher      in        the last capture slot kept its holder
+out         in        SAR decision, high clears the trial bit
+droop_done  out       three successive higher slots after ``trig``; held until the next start
+ready       out       conversion done, ``code7 .. code0`` valid
+timeout     out       1024 cycles without ``trig`` or without ``droop_done``
+code7..0    out       SAR register and result, to the DAC bits
+cap_en      out       capture mode
+sar         out       hold and SAR mode
+sample      out       high: the DAC's bottom plates follow the buffer
+conv        out       high over the eight SAR decisions (the ``trial`` register)
+=========== ========= ======================================================================
+
+Idle registers have their clocks gated, each by a latch open while ``clk`` is low and an
+``and2`` (a latch open while ``clk`` is high and a ``nor2b`` for the falling-edge counters).
+``start`` and ``!enable`` enable every gate, so the synchronous clears pass.
+
+===================================== ==================================================
+Clock                                 Registers and enable
+===================================== ==================================================
+``clk``                               ``state``, ``cap_en``, ``sar``, ``arm`` synchroniser
+inverted ``clk``                      ``sample``
+``gclk_count``                        ``cycles``, ``trig_low``, ``trig_seen``, ``timeout``;
+                                      capture, handover and settle
+``gclk_conv``                         ``code``, ``bit_index``, ``trial``, ``ready``; last
+                                      settle clock and conversion
+``gclk_run``, ``gclk_run_fall``       higher-slot counters of each edge and their
+                                      ``droop_done`` flags; capture after ``trig``
+===================================== ==================================================
+
+The kit's clock-gate cells (``sg13g2_lgcp_1``, ``sg13g2_slgcp_1``) give ``GCLK`` only as a
+Liberty ``state_function``, which the co-simulated view cannot model, so the gate is a kit
+latch (``sg13g2_dlhq_1``) and a plain gate in both views. The latch has no reset: a reset
+term in its enable made Yosys map a latch whose gate is ``nand2(rst_n, clk)``.

@@ -7,6 +7,7 @@ set gates [lindex $argv 1]
 read_slang rtl/horde_ctrl.sv
 hierarchy -check -top horde_ctrl
 synth -top horde_ctrl -flatten
+# maps the clock-gate latches too (sg13g2_dlhq_1); an unmapped latch fails in ctrl_views.py
 dfflibmap -liberty $lib
 abc -liberty $lib
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO

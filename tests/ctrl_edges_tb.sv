@@ -9,7 +9,7 @@ module ctrl_edges_tb;
     logic       trig = 1'b0;
     logic       higher = 1'b0;
     logic       out = 1'b0;
-    logic       droop_done, ready, timeout, cap_en, sar, sample;
+    logic       droop_done, ready, timeout, cap_en, sar, sample, conv;
     logic [7:0] code;
 
     horde_ctrl dut (.*);
@@ -58,12 +58,58 @@ module ctrl_edges_tb;
         end
     end
 
-    // SAR comparator: out high when the trial code lies above the held value
+    // SAR comparator, strobed on the falling edges inside conv as capture_timing does
+    int strobes = 0;
     always @(negedge clk) begin
-        if (sar && !sample) out <= #2.5 (code * 0.004 > held);
+        if (sar && conv) begin
+            out <= #2.5 (code * 0.004 > held);
+            strobes++;
+        end
     end
 
     int failures = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            $display("FAIL %s", what);
+            failures++;
+        end
+    endtask
+
+    // conv and every gate's latched enable change only while no edge of theirs can come
+    int edge_faults = 0;
+    always @(conv) if (rst_n && !clk) edge_faults++;
+    always @(dut.cg_conv.en_l) if (rst_n && clk) edge_faults++;
+    always @(dut.cg_count.en_l) if (rst_n && clk) edge_faults++;
+    always @(dut.cg_run.en_l) if (rst_n && clk) edge_faults++;
+    always @(dut.cg_run_fall.en_l) if (rst_n && !clk) edge_faults++;
+    // a gated clock rises and falls only with its clk edge
+    always @(posedge dut.gclk_conv) if (!clk) edge_faults++;
+    always @(negedge dut.gclk_conv) if (clk) edge_faults++;
+    always @(posedge dut.gclk_count) if (!clk) edge_faults++;
+    always @(negedge dut.gclk_count) if (clk) edge_faults++;
+    always @(posedge dut.gclk_run) if (!clk) edge_faults++;
+    always @(negedge dut.gclk_run) if (clk) edge_faults++;
+    always @(posedge dut.gclk_run_fall) if (clk) edge_faults++;
+    always @(negedge dut.gclk_run_fall) if (!clk) edge_faults++;
+
+    // gated clock edges where their registers idle
+    int idle_edges = 0;
+    always @(posedge dut.gclk_conv) if (cap_en && !sar) idle_edges++;
+    always @(posedge dut.gclk_count) if (sar && !sample && enable) idle_edges++;
+    always @(posedge dut.gclk_run) if (sar && enable) idle_edges++;
+    always @(posedge dut.gclk_run_fall) if (sar && enable) idle_edges++;
+
+    // strobes from the DAC's sampling to ready
+    task automatic conversion(input string name);
+        int first;
+        @(negedge sample);
+        first = strobes;
+        check(!conv, {name, ": conv low as the DAC samples"});
+        @(posedge ready);
+        check(strobes - first == 8, $sformatf("%s: %0d SAR strobes between sampling and ready", name, strobes - first));
+        check(!conv, {name, ": conv low with ready"});
+    endtask
     real t_done;
 
     task automatic capture(input real fall_at, input real min_at, input real vmin, input string name);
@@ -82,7 +128,7 @@ module ctrl_edges_tb;
         end else begin
             $display("pass %s: droop_done %0.2f ns after the minimum", name, t_done - t_min);
         end
-        wait (ready);
+        conversion(name);
         if (code != $rtoi(held / 0.004)) begin
             $display("FAIL %s: code %0d for held %0.4f V", name, code, held);
             failures++;
@@ -135,14 +181,33 @@ module ctrl_edges_tb;
             $display("pass no trig: timeout after %0.0f ns", $realtime - 6000.0);
         end
 
-        $display("%0d passed, %0d failed", 5 - failures, failures);
+        // enable low in conversion clears the code and every flag, then a capture runs
+        arm_at(28000.0);
+        t_fall = 28200.0;
+        t_min = 28330.5;
+        t_end = 28730.5;
+        v_min = 0.85;
+        @(negedge sample);
+        repeat (3) @(posedge clk);
+        #2 enable = 1'b0;
+        repeat (2) @(posedge clk);
+        #2;
+        check(code == 8'd0 && !ready && !conv && !sar && !cap_en && !droop_done && !timeout,
+              $sformatf("disable in conversion: code %0d ready %b conv %b sar %b", code, ready, conv, sar));
+        enable = 1'b1;
+        arm_at(30000.0);
+        capture(30200.0, 30330.5, 0.76, "capture after a disable");
+
+        check(edge_faults == 0, $sformatf("%0d gate enables or gated clock edges off their clk phase", edge_faults));
+        check(idle_edges == 0, $sformatf("%0d gated clock edges in idle register states", idle_edges));
+        $display("%0d failed", failures);
         $finish;
     end
 
     initial begin
         #100000;
         $display("FAIL: bench timed out");
-        $display("0 passed, 5 failed");
+        $display("%0d failed", failures + 1);
         $finish;
     end
 

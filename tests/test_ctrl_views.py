@@ -298,3 +298,35 @@ meas tran q1b find v(q1) at=60n
     # clk rises at 30 ns with d high and at 50 ns with d low
     assert values["q0a"] > 1.1 and values["q1a"] < 0.1
     assert values["q0b"] < 0.1 and values["q1b"] > 1.1
+
+
+def gated():
+    """ctl with q0's flip-flop on clk gated by a latch open while clk is low and an and2."""
+    netlist = load()
+    cells = netlist["modules"]["ctl"]["cells"]
+    cells["$latch"] = {"type": "t_latch", "connections": {"D": [3], "GATE_N": [2], "Q": [7]}}
+    cells["$and"] = {"type": "t_and", "connections": {"A": [2], "B": [7], "X": [8]}}
+    cells["$ff0"]["connections"]["CLK"] = [8]
+    netlist["modules"]["ctl"]["netnames"] |= {"en_l": {"bits": [7]}, "gclk": {"bits": [8]}}
+    return netlist
+
+
+def test_latch_cell_has_a_function():
+    library = tiny()
+    assert library.functional("t_latch")
+    assert library.direction("t_latch", "GATE_N") == "input"
+
+
+def test_clock_gate_passes_both_views():
+    netlist = gated()
+    ctrl_views.check_outputs(netlist["modules"]["ctl"], tiny(), PORTS)
+    loads = ctrl_views.pin_loads(netlist["modules"]["ctl"], tiny(), PORTS)
+    # one flip-flop, the latch gate and the and2 on clk; d reaches the latch too
+    assert loads["clk"] == approx(3e-15 + 1.8e-15 + 1.6e-15)
+    assert loads["d"] == approx(3.5e-15 + 1.2e-15)
+    text, _, _, _ = build(netlist)
+    lines = text.splitlines()
+    kit = lines[lines.index(".if (1==logic_gates)") + 1:lines.index(".else")]
+    assert "x4 en_l d clk vdd vss t_latch" in kit
+    assert "x0 gclk clk en_l vdd vss t_and" in kit
+    assert "x1 q0 gclk d vdd vss t_dff" in kit

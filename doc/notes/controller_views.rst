@@ -60,7 +60,7 @@ Co-simulated view
 
 Pin loads, the summed input pin capacitance (``capacitance`` of the typical Liberty) of every
 cell pin on each input port, are plain SPICE capacitors to ``vss``, as for the estimated wire
-loads (run of ``make build``):
+loads (run of ``make build`` with the gated clocks and ``conv``):
 
 .. list-table::
    :header-rows: 1
@@ -69,26 +69,30 @@ loads (run of ``make build``):
      - load (fF)
      - pins
    * - ``clk``
-     - 119.5
-     - ``CLK`` of 39 ``dfrbpq_1``, ``A`` of 4 ``inv_1`` (clock of the 4 falling-edge flip-flops)
+     - 52.0
+     - ``CLK`` of 10 ``dfrbpq_1``; ``A`` of 4 ``inv_1`` (3 clock-gate latches, ``sample``);
+       ``A`` of 3 ``and2_1`` and 1 ``nor2b_1`` (gated clocks); ``GATE`` of 1 ``dlhq_1``
    * - ``rst_n``
      - 218.7
      - ``RESET_B`` of the 43 ``dfrbpq_1``
    * - ``enable``
-     - 38.68
-     - 14 gate inputs
+     - 31.82
+     - 11 gate inputs
    * - ``arm``
      - 1.42
      - ``D`` of the first synchroniser stage
    * - ``trig``
-     - 5.753
-     - ``inv_1.A``, ``nand2_1.A``
+     - 8.737
+     - ``inv_1.A``, ``nand3b_1.C``, ``nand3_1.A``
    * - ``higher``
-     - 3.01
-     - ``nand4_1.B``
+     - 3.029
+     - ``nand4_1.C``
    * - ``out``
-     - 23.73
-     - 8 gate inputs
+     - 17.67
+     - 6 gate inputs
+
+Before the gated clocks ``clk`` carried 119.5 fF (``CLK`` of 39 ``dfrbpq_1`` and 4 ``inv_1``);
+the runs below were made then.
 
 Bridges and model:
 

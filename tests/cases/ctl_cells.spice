@@ -4,3 +4,7 @@
 .ends
 .subckt t_buf X A VDD VSS
 .ends
+.subckt t_latch Q D GATE_N VDD VSS
+.ends
+.subckt t_and X A B VDD VSS
+.ends

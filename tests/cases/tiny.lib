@@ -76,6 +76,38 @@ library (tiny_typ) {
       capacitance : 0.004;
     }
   }
+  cell (t_latch) {
+    latch (IQ,IQN) {
+      enable : "!GATE_N";
+      data_in : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.0012;
+    }
+    pin (GATE_N) {
+      direction : "input";
+      capacitance : 0.0018;
+    }
+  }
+  cell (t_and) {
+    pin (X) {
+      direction : "output";
+      function : "(A*B)";
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0016;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.0017;
+    }
+  }
   cell (t_nocap) {
     pin (Y) {
       direction : "output";
