@@ -18,3 +18,35 @@ edges, so it is stable at every falling edge, and the SAR pair decides exactly t
 that the controller reads. The droop bench counts the comparator clock's rises from the
 DAC's sampling (fall of ``sample``) to ``ready`` (``sar_strobes``, row ``sar_strobes`` of
 8 to 8) and the time from that sampling to the first of them (``strobe_quiet_ns``).
+
+Droop bench after the fix, drawn core (sample_hold and comparator extracted, the other blocks
+from their schematics), ``signoff sim signoff/horde.toml droop``, one run at a time at each
+corner; the kit-cell controller at tt, the co-simulated one at ss_cold and ff_hot and in the
+falling-edge case (``dldo_fall`` 1, 30 mA). Minutes are each run's time in its run folder,
+about its CPU time on a shared machine.
+
+========= ======== ======== ======== ======== ======= ========= ======== ========== ========== =======
+Corner    Case     code     stored   done     idd     strobes,  conv.    buffer     converter  minutes
+                   error    error    delay    (uA)    quiet     error    error      error
+                   (mV)     (mV)     (ns)             (ns)      (mV)     (mV)       (mV)
+========= ======== ======== ======== ======== ======= ========= ======== ========== ========== =======
+tt        30 mA    0.15     0.73     40.52    271.3   8, 20.34  +0.50    -0.05      +0.55      19.2
+tt        fall     1.76     0.72     40.03    229.7   8, 20.53  -1.13    -0.13      -1.00      5.1
+ss_cold   10 mA    2.64     0.09     30.21    175.4   8, 20.77  +2.64    -0.17      +2.81      4.2
+ss_cold   30 mA    3.92     0.18     40.26    176.1   8, 20.77  +4.02    -0.13      +4.15      4.3
+ss_cold   60 mA    0.83     0.31     40.20    175.1   8, 20.77  +1.06    -0.09      +1.15      4.1
+ss_cold   fall     2.18     0.10     40.06    174.0   8, 20.73  +2.18    -0.13      +2.32      4.1
+ff_hot    10 mA    2.47     1.60     40.16    303.7   8, 20.41  +3.94    -0.10      +4.04      5.8
+ff_hot    30 mA    3.62     1.38     40.15    301.6   8, 20.41  +4.85    -0.07      +4.92      5.8
+ff_hot    60 mA    0.84     0.75     40.11    300.9   8, 20.41  +1.44    -0.04      +1.48      6.8
+ff_hot    fall     2.24     1.03     39.98    299.5   8, 20.40  +3.10    -0.07      +3.17      5.6
+========= ======== ======== ======== ======== ======= ========= ======== ========== ========== =======
+
+The two cases that had stopped (tt, 30 mA and ff_hot, 60 mA) run through. The supply current
+of the co-simulated runs leaves the controller out. The conversion error is the converter's
+alone within 0.2 mV: the buffer follows the held value to -0.04 to -0.17 mV at the DAC's
+sampling.
+
+The tt 30 mA code lands 0.15 mV from the rail minimum, and signoff read 0.1561 mV against
+the 8 mV limit as a figure without its unit prefix and left the code-error rows unmeasured;
+the droop bench now lists ``code_error_mv`` in ``as_printed``.

@@ -72,3 +72,7 @@ while the comparator fires with ``top`` and ``top_ref`` both at ``vref`` (tt, 30
 465 ns; ff_hot, 60 mA at 364 ns). The 6 mV input removes the stops only where the bench
 sets the SAR pair's input; in the whole circuit the comparator still fires on equal inputs
 before a conversion. Listed in ``signoff/pending``.
+
+The droop stops are gone with the ``conv`` gate, which strobes the SAR pair only for the
+eight conversion decisions (Capture timing: SAR strobes on equal inputs): tt, 30 mA and
+ff_hot, 60 mA run through on the drawn core. The 125 C stretch hold case is not rerun.
