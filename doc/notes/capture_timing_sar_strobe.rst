@@ -30,6 +30,7 @@ Corner    Case     code     stored   done     idd     strobes,  conv.    buffer 
                    error    error    delay    (uA)    quiet     error    error      error
                    (mV)     (mV)     (ns)             (ns)      (mV)     (mV)       (mV)
 ========= ======== ======== ======== ======== ======= ========= ======== ========== ========== =======
+tt        10 mA    1.41     0.08     40.53    272.9   8, 20.34  -1.55    -0.09      -1.46      17.9
 tt        30 mA    0.15     0.73     40.52    271.3   8, 20.34  +0.50    -0.05      +0.55      19.2
 tt        fall     1.76     0.72     40.03    229.7   8, 20.53  -1.13    -0.13      -1.00      5.1
 ss_cold   10 mA    2.64     0.09     30.21    175.4   8, 20.77  +2.64    -0.17      +2.81      4.2
@@ -49,4 +50,6 @@ sampling.
 
 The tt 30 mA code lands 0.15 mV from the rail minimum, and signoff read 0.1561 mV against
 the 8 mV limit as a figure without its unit prefix and left the code-error rows unmeasured;
-the droop bench now lists ``code_error_mv`` in ``as_printed``.
+the tt 10 mA held value lies 0.076 mV from the minimum and left the stored-error row
+unmeasured the same way. The droop bench lists ``code_error_mv`` and ``stored_error_mv`` in
+``as_printed``.

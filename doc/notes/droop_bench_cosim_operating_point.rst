@@ -32,6 +32,10 @@ Not fixed: the tt co-simulated operating point still needs the transient fallbac
 ``dldo_fall`` 1; its cause is not traced.
 
 Against the same runs with the shunt at 1e13 (``conv`` gate in place: ff_hot, the three steps
-and the falling-edge case; tt, 30 mA, kit-cell view), the shunt of 1e12 moved
-``code_error_mv`` by 0.011 mV at most (ff_hot, 60 mA: 0.8472 to 0.8362),
-``stored_error_mv`` by 0.008 mV at most and ``idd_avg_ua`` by 0.15 uA.
+and the falling-edge case; ss_cold, 10 and 30 mA; tt, 30 mA, kit-cell view), the shunt of
+1e12 moved ``code_error_mv`` by 0.011 mV at most (ff_hot, 60 mA: 0.8472 to 0.8362),
+``stored_error_mv`` by 0.008 mV at most and ``idd_avg_ua`` by 1.6 uA at most. At ss_cold,
+10 mA, ``droop_done`` came one slot earlier (``done_delay_ns`` 40.26 to 30.21, the rail
+minimum at 230.1 ns in both): the first sample after that shallow minimum lies within a
+fraction of a millivolt of the held value, and its decision counted it higher with the new
+shunt. Both meet the 0 to 60 ns row.
