@@ -32,6 +32,7 @@ Corner    Case     code     stored   done     idd     strobes,  conv.    buffer 
 ========= ======== ======== ======== ======== ======= ========= ======== ========== ========== =======
 tt        10 mA    1.41     0.08     40.53    272.9   8, 20.34  -1.55    -0.09      -1.46      17.9
 tt        30 mA    0.15     0.73     40.52    271.3   8, 20.34  +0.50    -0.05      +0.55      19.2
+tt        60 mA    1.02     0.57     40.49    270.5   8, 20.34  +1.45    -0.05      +1.50      17.7
 tt        fall     1.76     0.72     40.03    229.7   8, 20.53  -1.13    -0.13      -1.00      5.1
 ss_cold   10 mA    2.64     0.09     30.21    175.4   8, 20.77  +2.64    -0.17      +2.81      4.2
 ss_cold   30 mA    3.92     0.18     40.26    176.1   8, 20.77  +4.02    -0.13      +4.15      4.3
@@ -44,7 +45,9 @@ ff_hot    fall     2.24     1.03     39.98    299.5   8, 20.40  +3.10    -0.07  
 ========= ======== ======== ======== ======== ======= ========= ======== ========== ========== =======
 
 The two cases that had stopped (tt, 30 mA and ff_hot, 60 mA) run through. The supply current
-of the co-simulated runs leaves the controller out. The conversion error is the converter's
+of the co-simulated runs leaves the controller out. At tt the kit-cell runs draw 270.5 to
+272.9 uA, against 291 and 288 uA at 10 and 60 mA before the gated clocks (clean-clone run of
+cc0bca3), and take 17.7 to 19.2 minutes against 20.6 at most there. The conversion error is the converter's
 alone within 0.2 mV: the buffer follows the held value to -0.04 to -0.17 mV at the DAC's
 sampling.
 
