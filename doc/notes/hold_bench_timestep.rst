@@ -72,3 +72,68 @@ while the comparator fires with ``top`` and ``top_ref`` both at ``vref`` (tt, 30
 465 ns; ff_hot, 60 mA at 364 ns). The 6 mV input removes the stops only where the bench
 sets the SAR pair's input; in the whole circuit the comparator still fires on equal inputs
 before a conversion. Listed in ``signoff/pending``.
+
+Bench with one conversion
+-------------------------
+
+The hold bench now holds as the product does after a capture: the droop as before, then the
+handover (``sar`` at 190.3 ns, ``cap_en`` low at 210.3 ns), eight settle cycles, ``sample``
+low at 380.3 ns, eight SAR decisions on the falling edges from 400 to 540 ns with ``conv``
+high from 390.3 to 550.3 ns, ``sample`` high again at 560.3 ns, then ``sar`` high and
+``conv`` low. The DAC is the real block, its bits driven from kit buffers; they end two codes
+below the held level, so every decision has 2 mV or more (``trial_min_mv``). The drift
+window opens 9 ns after the holder's last track fall and lasts 2 us. ``swap_mv`` is the
+holder's move from the comparator clock of its own slot to the window's start. The run
+prints the drift in three parts: to 375 ns (capture, handover, settle: ``settle_mv``), to
+575 ns (the conversion: ``convert_mv``) and to the end (``idle_mv``).
+
+With this deck the 125 C stretch case at ss_cold, 0.955 V held runs through
+(``signoff sim signoff/horde.toml hold --corner ss_cold --at temp=125 --at vheld=0.955 -j 1``):
+169 CPU-s, drift 2.692 mV (-2.655 mV of it before 375 ns), ``swap_mv`` +4.77 mV. The SAR pair
+now decides eight times on 2 mV or more, in place of a hundred times near its metastable
+point.
+
+Run time: with the clock running, the deck took about 30 accepted steps a clock edge, set by
+the edge's way through the timing block's delay line, at about 40 ms a step (the load of the
+device models takes 87% of it; scratch runs at ss_cold, 125 C). After the conversion no
+clocked path reaches the hold nodes (``cmp_clk`` stays low with ``conv`` low, the track lines
+are static and the supply is ideal), so the clock stops after its falling edge at 580 ns. A
+run took 8 minutes with the clock running to the end (wall time, ss_cold, 125 C, 0.955 V,
+with other runs on the machine) and takes 2.3 to 3.0 CPU-minutes with it stopped (table
+below). trtol 100 was not checked again on this deck.
+
+Options tried and rejected for run time: ``.option klu`` (KLU in place of Sparse) gave NaN on
+every node at the start of the transient at ss_cold, 125 C.
+
+Figures, ``signoff sim signoff/horde.toml hold --corner C -j 1`` (extracted sample_hold and
+comparator), drift and ``swap_mv`` in mV at 0.65 / 0.955 V held:
+
+============ ========================= ========================= =========================
+Corner       85 C                      125 C                     85 C, 1.14 V
+============ ========================= ========================= =========================
+tt           0.007 / 0.404             0.204 / 0.508             0.033 / 0.460
+             swap +1.92 / +1.06        swap +2.08 / +1.12        swap +1.76 / +1.07
+ss_cold      0.321 / **1.912**         0.255 / 2.692             0.321 / **1.912**
+             swap +2.26 / +3.85        swap +2.52 / +4.77        swap +2.26 / +3.85
+ff_hot       0.066 / 0.284             0.384 / 0.198             0.064 / 0.333
+             swap +2.11 / +0.89        swap +2.20 / +0.95        swap +1.74 / +0.81
+============ ========================= ========================= =========================
+
+Signed, the drift is positive at tt and negative at ss_cold; at ff_hot it is negative except
+at 0.955 V, 85 C, at both supplies. CPU: 15.5 minutes for the six runs at tt (2.5 each for
+the two timed alone), 2.8 to 3.0 a run at ss_cold (17.3 for six), 2.3 to 2.9 at ff_hot (16.1
+for six). ss_cold runs at 1.14 V already, so its third column repeats its first. The 14 runs
+of CI (tt and ss_cold four each, ff_hot six) come to about 38 CPU-minutes.
+
+Breakdown at 0.955 V, 85 C (mV): ``settle_mv`` +0.51, -1.80, +0.44 at tt, ss_cold,
+ff_hot; ``convert_mv`` -0.12, -0.10, -0.12; ``idle_mv`` +0.02, -0.01, -0.04. The smallest
+decision input (``trial_min_mv``) is 2.07 mV (ff_hot, 0.955 V).
+
+At ss_cold the 9 ns after the track fall do not cover the holder's swap: the capture pair's
+decision in the holder's own slot lasts 4.9 ns (3.8 ns at tt), ``sel_a`` moves 1.1 ns later
+than at tt, and the mux bootstrap's charge drawn through ``buf_in`` returns 2.3 ns later,
+after the window has opened. The holder is then still 1.7 mV (85 C) and 2.6 mV (125 C) above
+its settled value when the window opens, and ``settle_mv`` carries it (In-capture hold: drift
+while the capture pair decides, Cause of the loss at ss_cold). ss_cold, 85 C, 0.955 V fails
+``hold_drift``: 1.91 mV against 1 mV, of which -1.80 mV before 375 ns; after 375 ns it moves
+-0.11 mV. Not fixed.
