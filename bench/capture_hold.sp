@@ -84,8 +84,10 @@ else
   meas tran tlast when v(track_b)=$&half fall=last from=40n to=190n
 end
 * window from the end of the holder's own slot, as in the hold bench
-* At ss_cold the swap has not settled by then, and the first slots carry it.
-let t_open = tlast + 9n
+let t_next = nomeas
+let t_from = tlast + 5n
+meas tran t_next when v(cmp_clk)=$&half rise=1 from=$&t_from
+let t_open = t_next - 0.2n
 let t_mid = t_open + 1u
 let t_end = t_open + 2u
 meas tran rail_min min v(rail) from=$&t_open to=$&t_end
@@ -100,7 +102,7 @@ else
 end
 
 let failed = 0
-foreach name sel_h sel_e tlast h_open h_mid h_end rail_min
+foreach name sel_h sel_e tlast t_next h_open h_mid h_end rail_min
   if $name ge nomeas
     echo "measurement $name failed, figures withheld"
     let failed = 1

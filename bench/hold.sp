@@ -133,11 +133,15 @@ else
   meas tran tlast when v(track_b)=$&half fall=last from=40n to=190n
 end
 
-* window from the end of the holder's own slot
-* The swap leaves the kick of the comparator and of the mux on the new holder.
-* At tt it has returned 9 ns after the track fall; at ss_cold it has not, and
-* settle_mv carries the rest.
-let t_open = tlast + 9n
+* window from the end of the holder's own slot, just before the next strobe
+* The comparator's reset kicks both hold nodes up by about 25 mV as its clock
+* falls. At tt it has returned 9 ns after the holder's track fall; at ss_cold,
+* 0.955 V, the node still sat 3.4 mV high there, so the slot's end is taken
+* where the latch is still in reset, 0.2 ns before the next comparator clock.
+let t_next = nomeas
+let t_from = tlast + 5n
+meas tran t_next when v(cmp_clk)=$&half rise=1 from=$&t_from
+let t_open = t_next - 0.2n
 let t_end = t_open + 2u
 let t_settle = 375n
 let t_conv = 575n
@@ -175,7 +179,7 @@ end
 let trial_min_mv = trial_min * 1e3
 
 let failed = 0
-foreach name sel_h sel_e tlast t_cmp h_pre h_open h_settle h_conv h_end trial_min trial_bad
+foreach name sel_h sel_e tlast t_next t_cmp h_pre h_open h_settle h_conv h_end trial_min trial_bad
   if $name ge nomeas
     echo "measurement $name failed, figures withheld"
     let failed = 1
