@@ -1,8 +1,10 @@
-* needs droop_start set, and vdd_h, par_vdd and par_vref in the deck
+* needs droop_start set, and vdd_h, clk, par_vdd and par_vref in the deck
 save v(rail) v(droop_done) v(ready) v(xdut.hold_a) v(xdut.hold_b) v(xdut.sel_a) i(vdd_h)
 + v(xdut.sample) v(xdut.track_a) v(xdut.track_b) v(xdut.cmp_clk) v(xdut.ain)
-+ v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(par_vdd) v(par_vref)
-stop when v(ready) > 1.0
++ v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(par_vdd) v(par_vref) v(clk)
+* The last code bit changes on the edge that raises ready, so the run goes on to
+* the next falling clk edge, where a user would read the code.
+stop when v(ready) > 1.0 when v(clk) < 0.1
 run
 
 let vdd_v = v(par_vdd)[0]
@@ -28,6 +30,7 @@ let tlast_a = nomeas
 let tlast_b = nomeas
 let hold_a_l = nomeas
 let hold_b_l = nomeas
+let tnext_h = nomeas
 let ain_s = nomeas
 let cmp_s = nomeas
 let tstrobe = nomeas
@@ -45,19 +48,24 @@ meas tran sel_a find v(xdut.sel_a) at=$&tdone_hold
 meas tran iavg avg i(vdd_h) from=5n to=$&tready
 
 * the DAC samples where sample falls; the holder's last sample is its last track fall before
-* The held value is read 9 ns after that fall, at the end of its slot, once the
-* comparator's kick has returned; 0.2 to 0.5 ns after the fall the kick is already
-* on the node.
+* The held value is read at the end of that slot, 0.2 ns before the next comparator
+* clock, while the latch is still in reset. The reset kicks both hold nodes up by
+* about 25 mV, and at ss_cold, 0.955 V, it had not returned 9 ns after the fall.
 meas tran tsample when v(xdut.sample)=$&half fall=1 from=$&tdone
 meas tran hold_a_s find v(xdut.hold_a) at=$&tsample
 meas tran hold_b_s find v(xdut.hold_b) at=$&tsample
 meas tran sel_s find v(xdut.sel_a) at=$&tsample
 meas tran tlast_a when v(xdut.track_a)=$&half fall=last from=$&droop_start to=$&tsample
 meas tran tlast_b when v(xdut.track_b)=$&half fall=last from=$&droop_start to=$&tsample
-let tlast_a_l = tlast_a + 9e-9
-let tlast_b_l = tlast_b + 9e-9
-meas tran hold_a_l find v(xdut.hold_a) at=$&tlast_a_l
-meas tran hold_b_l find v(xdut.hold_b) at=$&tlast_b_l
+let tlast_h = tlast_b
+if sel_s gt half
+  let tlast_h = tlast_a
+end
+let tfrom_h = tlast_h + 5e-9
+meas tran tnext_h when v(xdut.cmp_clk)=$&half rise=1 from=$&tfrom_h
+let tend_h = tnext_h - 0.2e-9
+meas tran hold_a_l find v(xdut.hold_a) at=$&tend_h
+meas tran hold_b_l find v(xdut.hold_b) at=$&tend_h
 meas tran ain_s find v(xdut.ain) at=$&tsample
 
 * SAR-pair strobes from the DAC's sampling to ready, counted on the samples
@@ -70,15 +78,22 @@ let cmp_rise = cmp_high[1,npts-1] * (1 - cmp_high[0,npts-2]) * in_conv[1,npts-1]
 let sar_strobes = floor(mean(cmp_rise) * length(cmp_rise) + 0.5)
 
 let failed = 0
-foreach name vpre tdone tready vmin tmin hold_a hold_b sel_a iavg tsample hold_a_s hold_b_s sel_s tlast_a tlast_b hold_a_l hold_b_l ain_s cmp_s tstrobe
+foreach name vpre tdone tready vmin tmin hold_a hold_b sel_a iavg tsample hold_a_s hold_b_s sel_s tlast_a tlast_b hold_a_l hold_b_l tnext_h ain_s cmp_s tstrobe
   if $name ge nomeas
     echo "measurement $name failed, figures withheld"
     let failed = 1
   end
 end
 
-* code at the end of the run
+* code at the end of the run, every bit settled
 let last = length(v(ready)) - 1
+foreach bit code0 code1 code2 code3 code4 code5 code6 code7
+  let level = v($bit)[last] / vdd_v
+  if level gt 0.1 and level lt 0.9
+    echo "$bit not settled at the end of the run, figures withheld"
+    let failed = 1
+  end
+end
 let code = (v(code0)[last] gt half) + 2 * (v(code1)[last] gt half) + 4 * (v(code2)[last] gt half)
 let code = code + 8 * (v(code3)[last] gt half) + 16 * (v(code4)[last] gt half)
 let code = code + 32 * (v(code5)[last] gt half) + 64 * (v(code6)[last] gt half)
