@@ -132,7 +132,7 @@ $(CROSSING_RUNS):
 
 # the rail_shape bench outside CI: PWL rail with its minimum 3, 5 and 7 ns after a rising clk
 # edge and 5 ns after a falling one, 60 and 300 mV deep, at ss_cold and ff_hot, and one tt case
-# with the kit-cell controller (about 25 CPU-minutes); every run finishes before a failed one
+# with each controller view (about 80 CPU-minutes); every run finishes before a failed one
 # fails the target
 RAIL_SHAPE_JOBS ?= 2
 RAIL_SHAPE_SIM = signoff sim signoff/horde.toml rail_shape -j $(RAIL_SHAPE_JOBS)
@@ -147,7 +147,7 @@ rail-shapes: build
 		$(RAIL_SHAPE_SIM) --corner $$corner --at fall_edge=1 --at delay=5 --at depth=0.06,0.3 \
 			--out build/rail_shapes/$${corner}_fall || status=1; \
 	done; \
-	$(RAIL_SHAPE_SIM) --corner tt --at delay=5 --at depth=0.3 --at pivots=1 \
+	$(RAIL_SHAPE_SIM) --corner tt --at logic_gates=1,0 --at delay=5 --at depth=0.3 \
 		--out build/rail_shapes/tt || status=1; \
 	exit $$status
 

@@ -4,7 +4,6 @@ HORDE capture of a PWL rail with its minimum between samples
 .param delay=5
 .param fall_edge=0
 .param recovery=5
-.param pivots=0
 
 * supplies: HORDE's vdd alone is measured
 vdd_h vdd 0 {vdd}
@@ -39,6 +38,8 @@ rsrc rail_src rail 0.5
 crail rail 0 1n
 
 * 25 mV out-of-regulation flag, registered on clk
+* No reset, so its slave latch has no DC state; with RESET_B on rst_n the tt operating point
+* with the co-simulated controller failed.
 vtrig_d trig_d 0 pwl(0 0 {ttrig} 0 {ttrig + 0.1e-9} {vdd})
 xtrig_ff trig_q trig_qn clk trig_d vbench vbench 0 sg13g2_dfrbp_1
 xtrig trig trig_q vbench 0 sg13g2_buf_1
@@ -51,16 +52,8 @@ xdut vdd 0 rail vref clk rst_n enable arm trig droop_done ready timeout
 .option rshunt=1e13
 .tran 0.5n 1.2u
 
-* last, so that every other node keeps its number
-vpar_pivots par_pivots 0 {pivots}
-
 .control
 set num_threads=1
-* The operating point at tt (kit-cell controller) failed after every stepping with the
-* default pivots; pivots=1 tightens them for that run alone.
-if @vpar_pivots[dc] eq 1
-  option pivtol=1e-18 pivrel=1e-5 itl1=500
-end
 let droop_start = 60e-9
 .include capture_measure.spice
 

@@ -29,8 +29,6 @@ Parameter       Default Meaning
 ``fall_edge``   0       0: minimum after the rising edge at 170.05 ns, 1: after the
                         falling edge at 180.05 ns
 ``recovery``    5       recovery slope, in mV/ns
-``pivots``      0       1: tighter pivots for the tt operating point
-                        (``doc/notes/rail_shape_operating_point.rst``)
 =============== ======= =============================================================
 
 The fall takes 113 to 127 ns, about 0.5 mV/ns for a 60 mV droop and 2.5 mV/ns for 300 mV. The
@@ -67,7 +65,88 @@ code_sample_signed_mv``.
 Results
 -------
 
-The figures below are from schematic runs at nominal matching (no layout is drawn yet), made
+Drawn core
+~~~~~~~~~~
+
+300 mV, 5 ns after a rising edge, the bench's default shape, on the tree of 8062e81 with
+sample_hold and comparator from their extracted layouts and the other blocks from their
+schematics, nominal matching, no solver option beyond ``rshunt``: ``signoff sim
+signoff/horde.toml rail_shape --at delay=5 --at depth=0.3`` at each corner (tt with ``--at
+logic_gates=1,0``). The operating-point path is read from each run's log. CPU time is user time
+of ``signoff sim``; the two tt runs ran together and took 19.0 CPU-minutes between them, of
+which the co-simulated one took about 4.2, as when it ran alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, controller
+     - Operating point
+     - CPU (min)
+     - Code
+     - Code minus true minimum (mV)
+     - Sampling loss (mV)
+     - Code minus best sample (mV)
+     - Held minus best sample (mV)
+     - Held minus true minimum (mV)
+     - Conversion error (mV)
+     - ``droop_done`` after minimum (ns)
+   * - tt, kit cells
+     - dynamic gmin stepping
+     - about 14.8
+     - 178
+     - +12.93
+     - 12.06
+     - +0.87
+     - +0.52
+     - +12.58
+     - 0.26
+     - 35.36
+   * - tt, co-simulated
+     - dynamic gmin stepping
+     - about 4.2
+     - 178
+     - +12.91
+     - 12.15
+     - +0.76
+     - +0.53
+     - +12.68
+     - 0.14
+     - 35.07
+   * - ss_cold, co-simulated
+     - failed: dynamic gmin, true gmin and source stepping, then "Transient op failed,
+       timestep too small"
+     - 0.5
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+   * - ff_hot, co-simulated
+     - dynamic gmin stepping
+     - 3.6
+     - 179
+     - +16.93
+     - 12.42
+     - +4.51
+     - +0.35
+     - +12.77
+     - 4.05
+     - 35.07
+
+The true minimum is 0.70107 to 0.70109 V in the runs that ran through, 4.73 to 4.87 ns after the
+last sample instant. The code misses the 8 mV limit against the true minimum at every corner, as
+on the schematic below, and the sampling loss is 12.1 to 12.4 mV of it. At ff_hot the code is
+4.51 mV above the best sample, most of it in the conversion (4.05 mV). The ss_cold case has no
+figures; its failure and the trials on it are in "Rail shape bench: DC state of the whole
+circuit". The other shapes of ``make rail-shapes`` were not run on the drawn core.
+
+Schematic, 22d9c8b
+~~~~~~~~~~~~~~~~~~
+
+The figures below are from schematic runs at nominal matching (no layout was drawn then), made
 by the ``signoff sim`` lines of ``make rail-shapes`` with the benches of commit 22d9c8b. At
 ss_cold and ff_hot the controller runs co-simulated, and a run took 3.3 to 4.0 CPU-minutes.
 At tt the controller is kit-cell transistors, the run has ``pivots`` = 1, and it took 15.4
@@ -304,7 +383,11 @@ against the 3 mV of the limit.
 
 The 300 mV shape 5 ns after a falling edge at ss_cold stopped in ngspice with "timestep too
 small" at 325.7 ns, during the conversion, and has no figures. It is a failure of the target,
-not a skipped case. With ``pivots`` = 1 its operating point fails.
+not a skipped case. With ``pivots`` = 1, a parameter the bench then had for tighter pivots,
+its operating point failed.
+
+On the drawn core (8062e81), the default shape at ss_cold fails its operating point and has
+no figures (see Drawn core above).
 
 A 10 ns sampler loses the fall slope times the time from the last sample to the minimum, or
 the recovery slope times the time to the next sample, whichever is less. At 2.5 mV/ns down and

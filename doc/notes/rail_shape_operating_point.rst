@@ -12,8 +12,12 @@ nodes, which is the likely cause; it was not traced further.
 The source is now 0.5 ohm into 1 nF, as in the hold bench, with the same 0.5 ns time
 constant. Its operating point converges by dynamic gmin stepping at ss_cold (10 s, op alone).
 
-At tt, with the kit-cell controller, the operating point then failed the same way. The deck
-parameter ``pivots`` = 1 sets ``pivtol=1e-18 pivrel=1e-5 itl1=500`` before the run, and the
-tt operating point converges with it by dynamic gmin stepping (43 s, op alone). ``make
-rail-shapes`` sets it for the tt run only; ss_cold and ff_hot run with the default pivots.
-At ss_cold the same options fail the operating point (300 mV, 5 ns after a falling edge).
+At tt, with the kit-cell controller, the operating point then failed the same way. A deck
+parameter ``pivots`` = 1 set ``pivtol=1e-18 pivrel=1e-5 itl1=500`` before the run, and the
+tt operating point converged with it by dynamic gmin stepping (43 s, op alone). At ss_cold the
+same options failed the operating point (300 mV, 5 ns after a falling edge).
+
+The parameter is gone: on the tree of 8062e81 the tt operating point converges by dynamic gmin
+stepping with both controller views without it. That the outcome turns on the order of the
+netlist, and what in the circuit makes it so, is in "Rail shape bench: DC state of the
+whole circuit".
