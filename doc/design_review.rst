@@ -237,3 +237,88 @@ each named with its bench and corner.
        at ff_hot the flip lies outside the 0.6 mV scan. Extracted, tt: the flip lies outside
        the scan as well, the fresh node still reading 1.3 to 3.1 mV low at the comparator
        clock. Not fixed; listed in ``signoff/pending``.
+
+Review of the drawn core
+------------------------
+
+Read from whole-circuit and hold runs on the drawn core (``sample_hold`` and ``comparator``
+extracted, the other blocks from their schematics) and from a new user's use of the README's
+commands on a fresh clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The clean-clone ``.ci/run`` took 228 CPU-minutes; held to two cores it took 119 min
+       11 s against CI's 120 minutes.
+     - blocker
+     - The falling-edge rows run the co-simulated controller; the controller's idle registers
+       have gated clocks; the hold bench holds as the product does, with the clock stopped
+       after its conversion (2.3 to 3 CPU-minutes a run in place of 6 to 8).
+     - README, CI time: each bench's runs, budget and CPU from the clean-clone run.
+       CI_W1
+   * - W2
+     - ``capture_timing`` strobed the SAR pair on every falling edge while ``sar`` was high,
+       about nine times with ``top`` and ``top_ref`` both at ``vref`` before the DAC sampled;
+       two droop runs stopped there and five met rows went back on the pending list.
+     - blocker
+     - The controller's ``conv`` output (its ``trial`` register) gates the SAR strobe, so the
+       pair decides exactly the eight bits that are read
+       (``doc/notes/capture_timing_sar_strobe.rst``).
+     - Droop bench at tt, ss_cold and ff_hot: every run goes through, ``sar_strobes`` = 8
+       (own row) and ``strobe_quiet_ns`` 20.3 to 20.8 ns (``signoff sim``, extracted).
+       CI_W2
+   * - W3
+     - The hold bench strobed the SAR pair a hundred times and never the capture pair while
+       holding, and its window could open inside a holder swap; the hold in capture was not
+       judged at all.
+     - major
+     - The hold bench runs the handover, the settle cycles and one conversion, then holds
+       with ``sar`` high and no strobe; its window opens at the end of the holder's slot, just
+       before the next comparator clock. New bench ``capture_hold`` and own row
+       ``capture_hold_drift`` (``doc/notes/capture_hold_drift.rst``).
+     - CI_W3
+   * - W4
+     - A user's deck with a PWL rail found no operating point at tt with the co-simulated
+       controller, nor at ss_cold.
+     - major
+     - Causes traced to the depth of ``capture_timing``'s delay line and the comparator's
+       output latch (``doc/notes/rail_shape_dc_state.rst``); ``pivots`` removed from the
+       rail-shape deck. Not fixed at ss_cold.
+     - CI_W4
+   * - W5
+     - ``conversion_error_mv`` was +2.6 to +4.9 mV at ss_cold and ff_hot and -0.8 to -2.6 mV
+       at tt, up to 0.7 LSB beyond quantisation.
+     - major
+     - The droop bench read the code on the edge that clears bit 0; it now reads it at the
+       next falling edge and withholds its figures when a bit is unsettled. The bench prints
+       ``buffer_error_mv`` and ``converter_error_mv`` (``doc/notes/droop_bench_code_read.rst``).
+     - CI_W5
+   * - W6
+     - On a flat-bottomed droop ``droop_done`` came 4 ns before the true minimum, the rail
+       falling less than the decision bias in a slot.
+     - major
+     - CI_W6F
+     - CI_W6
+   * - W7
+     - The kit's clock-gate cells give their output only as a Liberty ``state_function``,
+       which the co-simulated view cannot map.
+     - minor
+     - Each gate is a kit latch and an ``and2`` written in the RTL
+       (``doc/notes/controller_clock_gates.rst``).
+     - ``make build`` writes both views; ``tests/test_clock_gates.py`` and
+       ``tests/ctrl_edges_tb.sv`` check the gated clocks; CI_W7
+   * - W8
+     - ``make capture`` on a fresh clone stopped at once, missing the layouts that
+       ``signoff/horde.toml`` simulates.
+     - major
+     - Every target that simulates depends on ``layout``; ``make capture`` runs the
+       co-simulated controller by default and prints code, rail minimum and code error in
+       one line.
+     - CI_W8

@@ -19,3 +19,22 @@ At ss_cold and ff_hot the controller now runs as its gate netlist in ``d_cosim``
 (ss_cold, 60 mA: 3 min 18 s against 14 min 50 s with the kit-cell controller). At tt the
 kit-cell controller stays, and a run took 15 to 20 minutes with six to eight runs sharing the
 eight cores.
+
+With the gated controller clocks and the ``conv`` gate, a tt run with the kit-cell controller
+took 17.7 to 19.2 minutes at 10, 30 and 60 mA (run folders, one run at a time on a shared
+machine). Two scratch copies of the tt, 60 mA run folder, timed with ``time``:
+
+========================= ========== =============================================
+Change                    User CPU   Figures against the run as it stands
+========================= ========== =============================================
+none                      17.7 min   code 165, code error 1.02 mV, stored error
+                                     0.570 mV, idd 270.5 uA
+largest step 2 ns         17.3 min   code error 1.01 mV, stored error 0.576 mV,
+(``.tran 2n``)                       idd 270.6 uA
+``trtol`` 30              13.1 min   code error 0.34 mV, stored error 0.161 mV,
+                                     idd 274.7 uA
+========================= ========== =============================================
+
+The clock edges, not the largest step, set the step count. ``trtol`` 30 saved a quarter of
+the time but moved the stored error by 0.41 mV, more than the 0.1 mV that the deck's
+``reltol`` was held to, so neither change was kept.

@@ -86,7 +86,8 @@ low at 380.3 ns, eight SAR decisions on the falling edges from 400 to 540 ns wit
 high from 390.3 to 550.3 ns, ``sample`` high again at 560.3 ns, then ``sar`` high and
 ``conv`` low. The DAC is the real block, its bits driven from kit buffers; they end two codes
 below the held level, so every decision has 2 mV or more (``trial_min_mv``). The drift
-window opens 9 ns after the holder's last track fall and lasts 2 us. ``swap_mv`` is the
+window opens at the end of the holder's own slot and lasts 2 us (see the end of this note
+for where that end is read). ``swap_mv`` is the
 holder's move from the comparator clock of its own slot to the window's start. The run
 prints the drift in three parts: to 375 ns (capture, handover, settle: ``settle_mv``), to
 575 ns (the conversion: ``convert_mv``) and to the end (``idle_mv``).
@@ -133,11 +134,20 @@ Breakdown at 0.955 V, 85 C (mV): ``settle_mv`` +0.51, -1.80, +0.44 at tt, ss_col
 ff_hot; ``convert_mv`` -0.12, -0.10, -0.12; ``idle_mv`` +0.02, -0.01, -0.04. The smallest
 decision input (``trial_min_mv``) is 2.07 mV (ff_hot, 0.955 V).
 
-At ss_cold the 9 ns after the track fall do not cover the holder's swap: the capture pair's
-decision in the holder's own slot lasts 4.9 ns (3.8 ns at tt), ``sel_a`` moves 1.1 ns later
-than at tt, and the mux bootstrap's charge drawn through ``buf_in`` returns 2.3 ns later,
-after the window has opened. The holder is then still 1.7 mV (85 C) and 2.6 mV (125 C) above
-its settled value when the window opens, and ``settle_mv`` carries it (In-capture hold: drift
-while the capture pair decides, Cause of the loss at ss_cold). ss_cold, 85 C, 0.955 V fails
-``hold_drift``: 1.91 mV against 1 mV, of which -1.80 mV before 375 ns; after 375 ns it moves
--0.11 mV. Not fixed.
+The figures above were read with the window opening 9 ns after the holder's last track fall,
+and ss_cold, 85 C, 0.955 V failed ``hold_drift`` there (1.91 mV against 1 mV, -1.80 mV of it
+before 375 ns). A scratch copy of that run with ``buf_in``, ``ain`` and the buffer's nodes
+saved shows why: every comparator clock edge kicks both hold nodes, about 20 mV down while the
+latch decides and about 25 mV up as it resets, and at ss_cold the reset kick had not returned
+9 ns after the track fall. At 149 ns, 0.4 ns before the window then opened, the holder read
+958.96 mV, and 955.2 mV just before the next comparator clock, against 955.5 to 955.6 mV
+once the capture had ended (190 ns to 2.2 us). The 9 ns had read the decay of the kick as
+drift.
+
+Fix: the window opens 0.2 ns before the first comparator clock rise that comes 5 ns or more
+after the holder's last track fall, where the latch is still in reset; that is the end of
+the holder's slot at every corner. The droop bench reads ``hold_loss_mv`` from the same
+instant. ss_cold rerun with it (``signoff sim signoff/horde.toml hold --corner ss_cold -j 2``,
+extracted), drift in mV at 0.65 / 0.955 V held: 0.068 / 0.290 at 85 C and 0.154 / 0.219 at
+125 C, ``swap_mv`` +2.00 / +1.65 at 85 C. The figures at every corner with this window are in
+the README, from the clean-clone run.
