@@ -17,7 +17,9 @@ crail rail 0 1n
 * clock and controller outputs through kit cells
 * edges every 10 ns from 10 ns; cap_en rises 0.3 ns after a rising edge and
 * stays high, sar and conv stay low, sample stays high with every bit low
-vclk_src clk_in 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+* 100 ps source edges, as on the droop bench: with 50 ps the tt, 0.65 V run stopped with
+* timestep too small at the 70 ns edge, where a copy cut short at 100 ns ran through
+vclk_src clk_in 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xbuf_clk clk clk_in vdd vss sg13g2_buf_4
 cw_clk clk vss 20f
 vcap_src cap_in 0 pwl(0 0 30.3n 0 30.35n {vdd})

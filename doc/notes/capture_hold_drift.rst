@@ -24,6 +24,7 @@ a time on a shared machine):
 Corner    Held (V)   drift_mv        first 1 us (mV)  Minutes
 ========= ========== =============== ================ ============
 tt        0.65       stopped (70 ns)                  0.7
+tt        0.65       0.064 (+) *     -0.042           12
 tt        0.955      0.068 (+)       +0.178           11
 ss_cold   0.65       0.130 (-)       -0.123           11
 ss_cold   0.955      0.130 (+)       +0.186           11
@@ -31,7 +32,8 @@ ff_hot    0.65       0.131 (-)       -0.049           11
 ff_hot    0.955      0.297 (-)       +0.006           11
 ========= ========== =============== ================ ============
 
-The sign in brackets is the drift's. The row stands on ff_hot, the worst corner run, and is
+The sign in brackets is the drift's; the row marked * has 100 ps clock edges (below). The
+row stands on ff_hot, the worst corner run, and is
 met there: 0.297 mV against 1 mV. In CI its two runs add about 22 CPU-minutes.
 
 The first runs of this bench opened the window 9 ns after the holder's last track fall and
@@ -99,3 +101,11 @@ node therefore says little about where the solve fails.
 Scratch copies of the run to 72 ns ran past 70 ns with ``vref`` fed through 50 ohm in
 place of 5, and with the DAC replaced by the hold bench's former fixtures; neither is a
 cause, and the device that fails the solve was not found. Not fixed.
+
+Workaround, cause not found: the clock source's edges are 100 ps, as on the droop bench, in
+place of 50 ps. With that change alone the tt, 0.65 V run goes through (scratch copy of the
+run folder, 12.2 CPU-minutes): ``drift_mv`` 0.064, -0.042 mV in the first 1 us. A copy of
+the 50 ps run cut short at 100 ns also ran past 70 ns, so the stop follows ngspice's step
+control at the clock's breakpoint rather than a node of the circuit. The other corners' figures
+in the table above are from the 50 ps deck; the row's figure at ff_hot with 100 ps edges is in
+the README, from the clean-clone run.
