@@ -51,12 +51,14 @@ build/horde_ctrl_gates.vvp: build/horde_ctrl_gates.v
 LOGIC_GATES ?= 0
 
 capture: build layout
+	@rm -rf build/signoff/capture
 	@signoff sim signoff/horde.toml droop -j 1 --out build/signoff/capture --corner $(CORNER) \
 		--at istep=$(STEP) --at dldo_fall=0 --at logic_gates=$(LOGIC_GATES) > build/capture.log 2>&1; \
 		status=$$?; cat build/capture.log; exit $$status
-	@awk '/^droop /{ for (i = 3; i <= NF; i++) { split($$i, kv, "="); sub(",$$", "", kv[2]); f[kv[1]] = kv[2] } } \
+	@awk '$$2 == "=" { f[$$1] = $$3 } \
 		END { if (!("code" in f) || !("rail_min_v" in f) || !("code_error_mv" in f)) { print "capture: no code in the run"; exit 1 } \
-		printf "code %d, rail minimum %.4f V, code error %.2f mV\n", f["code"], f["rail_min_v"], f["code_error_mv"] }' build/capture.log
+		printf "code %d, rail minimum %.4f V, code error %.2f mV\n", f["code"], f["rail_min_v"], f["code_error_mv"] }' \
+		build/signoff/capture/spec/droop/*/run.log
 
 # the 60 mA droop with each controller view at one corner; logic_gates=1,0 runs both
 views: build layout
