@@ -137,7 +137,7 @@ $(CROSSING_RUNS):
 RAIL_SHAPE_JOBS ?= 2
 RAIL_SHAPE_SIM = signoff sim signoff/horde.toml rail_shape -j $(RAIL_SHAPE_JOBS)
 
-.PHONY: rail-shapes
+.PHONY: rail-shapes rail-shapes-flat
 
 rail-shapes: build
 	@status=0; \
@@ -149,6 +149,21 @@ rail-shapes: build
 	done; \
 	$(RAIL_SHAPE_SIM) --corner tt --at logic_gates=1,0 --at delay=5 --at depth=0.3 \
 		--out build/rail_shapes/tt || status=1; \
+	exit $$status
+
+# flat-bottomed droops outside CI: parabola 50 mV over 300 and 500 ns and 150 mV over 300 ns,
+# raised cosine 50 mV over 500 ns, minimum 5 ns after a rising edge, co-simulated controller
+# at each corner (about 45 CPU-minutes; the ss_cold operating point fails at present)
+rail-shapes-flat: build layout
+	@status=0; \
+	for corner in tt ss_cold ff_hot; do \
+		$(RAIL_SHAPE_SIM) --corner $$corner --at logic_gates=0 --at shape=1 --at depth=0.05 \
+			--at span=300,500 --out build/rail_shapes/$${corner}_flat_p50 || status=1; \
+		$(RAIL_SHAPE_SIM) --corner $$corner --at logic_gates=0 --at shape=1 --at depth=0.15 \
+			--at span=300 --out build/rail_shapes/$${corner}_flat_p150 || status=1; \
+		$(RAIL_SHAPE_SIM) --corner $$corner --at logic_gates=0 --at shape=2 --at depth=0.05 \
+			--at span=500 --out build/rail_shapes/$${corner}_flat_c50 || status=1; \
+	done; \
 	exit $$status
 
 clean:

@@ -13,9 +13,9 @@ Bench
 -----
 
 The supplies, clock, controls and the ``horde`` instance are those of the droop bench, and
-both decks read the capture measurements from ``bench/capture_measure.spice``. The rail source
-is 1.0 V until 60 ns, falls linearly to ``1.0 - depth`` at the minimum, and recovers linearly
-at ``recovery`` back to 1.0 V. It drives the rail through 0.5 ohm into 1 nF, as in the hold
+both decks read the capture measurements from ``bench/capture_measure.spice``. The linear
+rail source (``shape`` = 0) is 1.0 V until 60 ns, falls linearly to ``1.0 - depth`` at the
+minimum, and recovers linearly at ``recovery`` back to 1.0 V. It drives the rail through 0.5 ohm into 1 nF, as in the hold
 bench, which rounds the corner within 0.5 ns. The source resistance and the decoupling are
 board-level parts with no kit device, so they are plain elements; the clock, the controls and
 ``trig`` go through kit cells. ``trig`` is the 25 mV out-of-regulation flag, registered on
@@ -29,6 +29,10 @@ Parameter       Default Meaning
 ``fall_edge``   0       0: minimum after the rising edge at 170.05 ns, 1: after the
                         falling edge at 180.05 ns
 ``recovery``    5       recovery slope, in mV/ns
+``shape``       0       0: linear fall and recovery, 1: parabola, 2: raised cosine
+                        ("Flat-bottomed droops")
+``span``        300     flat shapes: time from the start of the fall to the minimum,
+                        in ns
 =============== ======= =============================================================
 
 The fall takes 113 to 127 ns, about 0.5 mV/ns for a 60 mV droop and 2.5 mV/ns for 300 mV. The
@@ -57,6 +61,11 @@ stored_error_sample_mv held value against the best sample, magnitude
 conversion_error_mv    code against the held value at DAC sampling
 min_after_sample_ns    true minimum after the last sample instant before it
 done_delay_ns          ``droop_done`` after the true minimum
+judged_higher_min_mv   lowest rail difference, fresh sample minus holder at their
+                       sample instants, of a slot judged higher before
+                       ``droop_done``; below 0 a lower sample was kept out
+judged_lower_max_mv    highest such difference of a slot judged lower; above 0 a
+                       higher sample was taken
 ====================== ===========================================================
 
 The signed code error is the sum of the two parts, ``code_signed_mv = sampling_loss_mv +
@@ -394,3 +403,187 @@ the recovery slope times the time to the next sample, whichever is less. At 2.5 
 5 mV/ns up that is 12 to 14 mV near the middle of the slot, so the specification's 8 mV
 against the continuous minimum cannot hold on such a rail whatever the circuit does. The 60 mV
 shapes lose 1.3 to 3.4 mV, and their code error stays at 1.74 to 1.77 mV.
+
+Flat-bottomed droops
+--------------------
+
+Bench
+~~~~~
+
+``shape`` = 1 gives a parabola, ``1.0 - depth + depth * u^2``, and ``shape`` = 2 a raised
+cosine, ``1.0 - depth + depth * (1 - cos(pi * u)) / 2``, with ``u = |t - tmin| / span``: the
+fall starts ``span`` ns before the minimum and the recovery mirrors it. The PWL source has 35
+points at ``u`` = 0, 0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3 and then every
+0.1, generated in the deck from ``.param`` expressions; a chord of a parabola has the slope of
+its middle. The minimum lies ``delay`` ns after the first clk edge (``fall_edge`` picks rising
+or falling) that lets the fall start at 60 ns or later: 375.05 ns for 300 ns, 575.05 ns for
+500 ns and 775.05 ns for 700 ns, at ``delay`` = 5 after a rising edge. ``trig`` rises when the
+source has fallen 25 mV, and the transient runs to 1.6 us (it stops at ``ready``). Source
+impedance and decoupling are those of the linear shapes, and the linear shapes are unchanged.
+
+Near its minimum the rail is ``vmin + k * (t - tmin)^2`` with ``k = depth / span^2``
+(parabola) or ``2.47 * depth / span^2`` (raised cosine).
+
+When ``droop_done`` comes early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``droop_done`` rises about 40 ns after the holder's sample when the three samples after it are
+judged higher (tt, 50 mV over 500 ns: holder sampled at 490.4 ns, ``droop_done`` at 530.4 ns).
+With a decision bias ``b`` toward keeping the holder, a fresh sample is judged higher unless it
+lies ``b`` below the holder. On the parabola the third sample after a holder ``x`` ns before the
+minimum lies ``k * (60 x - 900)`` below it, so ``droop_done`` can come before the minimum once
+``k < b / 1500`` (mV and ns), and then up to about ``(b / k + 900) / 60 - 40`` ns early,
+depending on the phase. The held value stays within about ``b`` of the true minimum; the early
+flag is a timing miss.
+
+================================ ============================= ==============================
+Bias ``b``                       Parabola can come early for   Raised cosine
+================================ ============================= ==============================
++1.4 mV (ff_hot, drawn core)     span > 231 ns at 50 mV,       span > 363 ns at 50 mV
+                                 > 401 ns at 150 mV
++0.8 mV (tt, drawn core)         span > 306 ns at 50 mV,       span > 481 ns at 50 mV
+                                 > 530 ns at 150 mV
++0.1 mV (the target)             span > 866 ns at 50 mV,       span > 1.36 us at 50 mV
+                                 > 2.1 us at 300 mV
+================================ ============================= ==============================
+
+Any bias toward keeping leaves a flat enough bottom early. A bias ``s`` toward a swap does not,
+but after the minimum the holder then follows the rail while it rises less than ``s`` a slot,
+for about ``(s / k + 100) / 20`` ns: at 0.1 mV and ``k`` = 2e-4 mV/ns^2 (50 mV over 500 ns)
+that is 30 ns more ``droop_done`` delay, which takes the 25 to 36 ns seen below to the 60 ns of
+the specification, and 0.2 mV more held value. The flat shapes leave little room either way.
+
+Results
+~~~~~~~
+
+Drawn core of 31084cb (sample_hold and comparator from their extracted layouts, the other
+blocks from their schematics), nominal matching, ``delay`` = 5 after a rising edge: ``signoff
+sim signoff/horde.toml rail_shape --corner C --at shape=S --at depth=D --at span=W``,
+co-simulated controller (``--at logic_gates=0`` at tt). ``make rail-shapes-flat`` runs these
+cases at the three corners. The judged columns are missing where the run predates them in the
+deck; for the tt 50 mV, 500 ns case they are read from a scratch copy of its run folder
+(note "Capture decision bias from the swap step on the drawn core"). CPU time is user time of
+``signoff sim``, shared evenly where two runs went together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Shape
+     - True minimum (V, ns)
+     - ``droop_done`` after minimum (ns)
+     - Held minus true minimum (mV)
+     - Held minus best sample (mV)
+     - Code minus true minimum (mV)
+     - Judged higher, lowest (mV)
+     - Judged lower, highest (mV)
+     - CPU (min)
+   * - tt
+     - parabola, 50 mV over 300 ns
+     - 0.94996, 374.6
+     - +25.7
+     - -1.07
+     - -1.12
+     - -3.96
+     -
+     -
+     - 4.9
+   * - tt
+     - parabola, 50 mV over 500 ns
+     - 0.95000, 574.6
+     - **-44.2**
+     - -1.01
+     - -1.63
+     - -0.00
+     - -0.86
+     - -0.80
+     - 5.8
+   * - tt
+     - parabola, 50 mV over 700 ns
+     - stopped
+     - ``droop_done`` at 660.3 ns, 115 ns before the source's minimum
+     -
+     -
+     -
+     -
+     -
+     - 5.8
+   * - tt
+     - parabola, 150 mV over 300 ns
+     - 0.84996, 374.6
+     - +35.8
+     - -1.04
+     - -1.12
+     - -3.96
+     -
+     -
+     - 4.9
+   * - tt
+     - raised cosine, 50 mV over 500 ns
+     - 0.94996, 574.6
+     - +5.7
+     - -0.50
+     - -0.56
+     - +0.04
+     - -0.90
+     - -0.12
+     - 7.4
+   * - ff_hot
+     - parabola, 50 mV over 300 ns
+     - 0.94996, 374.0
+     - **-3.7**
+     - -0.50
+     - -0.67
+     - +0.04
+     - -1.43
+     - -1.33
+     - 4.2
+   * - ff_hot
+     - parabola, 50 mV over 500 ns
+     - 0.95000, 574.5
+     - **-74.3**
+     - -0.71
+     - -2.18
+     - -0.00
+     - -1.40
+     - -0.91
+     - 4.6
+   * - ff_hot
+     - parabola, 150 mV over 300 ns
+     - 0.84997, 374.0
+     - +26.3
+     - -1.00
+     - -1.08
+     - +4.03
+     - -1.03
+     - -1.33
+     - 4.2
+   * - ff_hot
+     - raised cosine, 50 mV over 500 ns
+     - 0.94997, 570.9
+     - **-20.6**
+     - -1.52
+     - -2.17
+     - +0.03
+     - -1.55
+     - -0.85
+     - 7.0
+
+The 50 mV over 700 ns case at tt stopped in ngspice with "timestep too small" at 984.9 ns
+(trouble with node ``clk``), during the conversion, and has no figures beyond the time of
+``droop_done``; it is a failure of the target, not a skipped case. ss_cold was tried once, on
+the drawing of the attempt in the note above (50 mV over 500 ns): its operating point failed,
+as on the linear shapes ("Rail shape bench: DC state of the whole circuit"), 0.75
+CPU-minutes. No kit-cell tt run was made on this drawing; the one kit-cell run (29.7
+CPU-minutes) is on the attempt's drawing and stands in the note.
+
+Misses: ``droop_done`` comes before the true minimum on the parabola 50 mV deep over 500 ns at
+tt (44.2 ns) and ff_hot (74.3 ns), over 300 ns at ff_hot (3.7 ns), and on the raised cosine 50
+mV deep over 500 ns at ff_hot (20.6 ns), against the specification's "never before it"; the
+raised cosine at tt came 5.7 ns after. The held value stays within 1.6 mV of the true minimum
+in every case that ran through, within the 3 mV limit, and 0.5 to 1.6 mV below it, from the
+same swap step. Fresh samples 0.90 mV (tt) and 1.55 mV (ff_hot) below the holder were judged
+higher; the decision bias at equal levels on the drawn core is not one figure but varies from
+slot to slot, up to about +0.9 mV at tt and +1.5 mV at ff_hot, against the 0.1 mV aimed at
+(at tt one sample only 0.12 mV below was taken). It is not fixed (note "Capture decision bias
+from the swap step on the drawn core", one attempt).
