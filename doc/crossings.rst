@@ -330,3 +330,35 @@ Buffer gain
 
 No run stopped or failed to print its figures. The specification's rows that apply here (phase
 margin, start-up, and the stretch row for hold drift at 125 C) are met at every crossing.
+
+Drawn core
+----------
+
+``make crossings`` on a fresh clone of a9521e5, with ``sample_hold`` and ``comparator`` from
+their extracted layouts and the other blocks from their schematics. Three runs (the ff_125
+slot run and both code-edge runs) passed their 30-minute time-out because their processes were
+held stopped while the clean-clone CI run used the machine; they are rerun on their own
+(figures below where they finished). The hold bench is the one that holds after a capture and
+a conversion.
+
+================== ============================================================================
+Bench              Figures at ss_cold_bcs / ff_hot_low_wcs / ff_125
+================== ============================================================================
+startup            ``t_ready_us`` 1.96 / 2.07 / 1.92
+buffer_dc          static error 0.159 / 0.145 / 0.091 mV, nominal offset -0.089 / -0.050 /
+                   -0.033 mV, headroom 293 / 420 / 425 mV
+buffer_loop        phase margin 64.3 and 63.3 / 64.6 and 65.3 / 61.7 and 62.0 deg at 0.65 and
+                   0.955 V, loop gain at 0.955 V 62.7 / 58.5 / 62.3 dB
+offset             nominal offset within +-0.12 mV in all four cases at every crossing
+pedestal           ``pedestal_mv`` -0.09 and -0.19 / +0.11 and -0.09 / +0.13 and -0.14 mV at 0.65
+                   and 0.955 V; ``mux_step_mv`` up to 0.63 mV (ff_hot_low_wcs)
+slot               ``update_ns`` 3.81 / 3.17 / see below; ``slot_errors`` 2 / 6,
+                   ``bias_errors`` 1 / 1 (the bench's reference reads the fresh node while it is
+                   still settling on the drawn core, Capture timing: decision bias)
+hold (ff_125,      0.955 V: drift 0.047 mV, ``swap_mv`` +0.84 mV; 0.65 V: stopped with "timestep
+1.14 V)            too small" at 444.7 ns, during the conversion's decisions
+================== ============================================================================
+
+The hold run at 0.65 V stopped in the conversion that the bench now runs before the hold (node
+named ``vref``); the stop is not traced and is listed under ``crossing_aims`` in
+``signoff/pending``.

@@ -91,7 +91,7 @@ which both are simulated from their extraction and every other block from its sc
      - major
      - The hold bench runs the core alone; whole-circuit runs start from an operating point,
        arm shortly before the step, stop at ``ready`` and save only measured nodes.
-     - With the controller co-simulated at ss_cold and ff_hot (V1), the ss_cold run at 60 mA takes about 3 to 4 CPU-minutes; a tt run with the transistor controller takes about 17. The README keeps each bench's runs and time from the clean-clone run; that of 55d3bf2 took 222 CPU-minutes, over the 150 aimed at (``ci_time`` in ``signoff/pending``).
+     - With the controller co-simulated at ss_cold and ff_hot (V1), a droop run there takes 5 to 7 minutes; a tt run with the transistor controller takes about 21 (clean-clone run of d9ab14d, eight runs sharing eight cores). The README keeps each bench's runs, budget and time from the clean-clone run; that of d9ab14d took 211.4 CPU-minutes, over the 150 aimed at (``ci_time`` in ``signoff/pending``, W1).
 
 Second review
 -------------
@@ -262,7 +262,9 @@ commands on a fresh clone.
        have gated clocks; the hold bench holds as the product does, with the clock stopped
        after its conversion (2.3 to 3 CPU-minutes a run in place of 6 to 8).
      - README, CI time: each bench's runs, budget and CPU from the clean-clone run.
-       CI_W1
+       Clean-clone run of d9ab14d: 211.4 CPU-minutes against a planned 191.5 and the 150
+       aimed at, about 110 minutes on two cores. Not met; ``ci_time`` in
+       ``signoff/pending`` names the delay line of ``capture_timing`` as the next fix.
    * - W2
      - ``capture_timing`` strobed the SAR pair on every falling edge while ``sar`` was high,
        about nine times with ``top`` and ``top_ref`` both at ``vref`` before the DAC sampled;
@@ -273,7 +275,9 @@ commands on a fresh clone.
        (``doc/notes/capture_timing_sar_strobe.rst``).
      - Droop bench at tt, ss_cold and ff_hot: every run goes through, ``sar_strobes`` = 8
        (own row) and ``strobe_quiet_ns`` 20.3 to 20.8 ns (``signoff sim``, extracted).
-       CI_W2
+       Clean-clone run of d9ab14d: all 10 droop runs through, code error 0.08 to 1.53 mV,
+       stored error 0.08 to 1.60 mV, ``droop_done`` 30.2 to 40.5 ns after the minimum, supply
+       current 271 to 273 uA at tt; ``make views CORNER=tt``: 8 strobes with both views.
    * - W3
      - The hold bench strobed the SAR pair a hundred times and never the capture pair while
        holding, and its window could open inside a holder swap; the hold in capture was not
@@ -283,7 +287,11 @@ commands on a fresh clone.
        with ``sar`` high and no strobe; its window opens at the end of the holder's slot, just
        before the next comparator clock. New bench ``capture_hold`` and own row
        ``capture_hold_drift`` (``doc/notes/capture_hold_drift.rst``).
-     - CI_W3
+     - Clean-clone run of d9ab14d: hold drift 0.011 to 0.362 mV at 85 C and 0.153 to
+       0.477 mV at 125 C (the ss_cold, 0.955 V stretch case runs through), 3.5 minutes a run
+       at most; ``capture_hold_drift`` at ff_hot 0.131 and 0.275 mV. ``signoff sim`` at each
+       corner before it: 0.068 / 0.068 (tt), 0.130 / 0.130 (ss_cold), 0.131 / 0.297 mV
+       (ff_hot) at 0.65 / 0.955 V (``doc/notes/capture_hold_drift.rst``).
    * - W4
      - A user's deck with a PWL rail found no operating point at tt with the co-simulated
        controller, nor at ss_cold.
@@ -291,7 +299,11 @@ commands on a fresh clone.
      - Causes traced to the depth of ``capture_timing``'s delay line and the comparator's
        output latch (``doc/notes/rail_shape_dc_state.rst``); ``pivots`` removed from the
        rail-shape deck. Not fixed at ss_cold.
-     - CI_W4
+     - Rail-shape deck on the drawn core, 300 mV, 5 ns: on 8062e81 tt reached its operating
+       point with both controller views and ff_hot too (``signoff sim``); ``make
+       rail-shapes`` on a fresh clone of a9521e5 reaches it at ff_hot and at tt with the
+       kit-cell controller, but not at tt co-simulated nor at ss_cold. Not met
+       (``rail_shape_op`` in ``signoff/pending``).
    * - W5
      - ``conversion_error_mv`` was +2.6 to +4.9 mV at ss_cold and ff_hot and -0.8 to -2.6 mV
        at tt, up to 0.7 LSB beyond quantisation.
@@ -299,13 +311,21 @@ commands on a fresh clone.
      - The droop bench read the code on the edge that clears bit 0; it now reads it at the
        next falling edge and withholds its figures when a bit is unsettled. The bench prints
        ``buffer_error_mv`` and ``converter_error_mv`` (``doc/notes/droop_bench_code_read.rst``).
-     - CI_W5
+     - Clean-clone run of d9ab14d: ``conversion_error_mv`` -1.55 to +1.45 mV at every
+       corner and step, of which the buffer part is -0.04 to -0.17 mV.
    * - W6
      - On a flat-bottomed droop ``droop_done`` came 4 ns before the true minimum, the rail
        falling less than the decision bias in a slot.
      - major
-     - CI_W6F
-     - CI_W6
+     - Flat-bottomed cases in the rail-shape deck (``shape``, ``span``) and the slot verdicts
+       against the rail (``doc/notes/capture_swap_step_bias.rst``). The bias comes from the
+       new holder's swap step, about 1 mV; one recorded attempt on the mux charge trim was
+       reverted. Not fixed.
+     - Flat-bottom cases (drawn core, co-simulated controller): ``droop_done`` -44.2 ns at tt
+       (parabola, 50 mV over 500 ns, ``signoff sim`` on 31084cb); ``make rail-shapes-flat`` on
+       a fresh clone of d9ab14d: -3.70, -74.3 and -3.69 ns in three ff_hot cases, stored error
+       within 1.00 mV, no operating point at tt and ss_cold (``flat_bottom_done`` and
+       ``decision_bias`` in ``signoff/pending``).
    * - W7
      - The kit's clock-gate cells give their output only as a Liberty ``state_function``,
        which the co-simulated view cannot map.
@@ -313,7 +333,8 @@ commands on a fresh clone.
      - Each gate is a kit latch and an ``and2`` written in the RTL
        (``doc/notes/controller_clock_gates.rst``).
      - ``make build`` writes both views; ``tests/test_clock_gates.py`` and
-       ``tests/ctrl_edges_tb.sv`` check the gated clocks; CI_W7
+       ``tests/ctrl_edges_tb.sv`` check the gated clocks; ``make views CORNER=tt`` on a fresh
+       clone: codes 165 and 165, code error 1.02 and 1.00 mV, kit-cell and co-simulated.
    * - W8
      - ``make capture`` on a fresh clone stopped at once, missing the layouts that
        ``signoff/horde.toml`` simulates.
@@ -321,4 +342,6 @@ commands on a fresh clone.
      - Every target that simulates depends on ``layout``; ``make capture`` runs the
        co-simulated controller by default and prints code, rail minimum and code error in
        one line.
-     - CI_W8
+     - Each README command run once on a fresh clone (README, Use): ``make capture
+       STEP=0.03`` printed "code 210, rail minimum 0.8422 V, code error 0.18 mV" in 5.0
+       CPU-minutes.

@@ -587,3 +587,36 @@ higher; the decision bias at equal levels on the drawn core is not one figure bu
 slot to slot, up to about +0.9 mV at tt and +1.5 mV at ff_hot, against the 0.1 mV aimed at
 (at tt one sample only 0.12 mV below was taken). It is not fixed (note "Capture decision bias
 from the swap step on the drawn core", one attempt).
+
+Fresh-clone runs of the make targets
+------------------------------------
+
+``make rail-shapes`` ran on a fresh clone of a9521e5 and ``make rail-shapes-flat`` on one of
+d9ab14d, the tree of the clean-clone CI run (drawn core, 1.2 and 0.8 CPU-hours of user time;
+the first was held stopped for 38 minutes while CI used the machine, and two of its ff_hot runs
+then passed their 30-minute time-out). Both targets exit non-zero.
+
+=================================== ===========================================================
+Case                                Result
+=================================== ===========================================================
+linear, ss_cold, all eight          operating point fails, as above
+linear, tt, kit-cell controller     dynamic gmin stepping, then "timestep too small" at
+                                    464.6 ns, in the conversion
+linear, tt, co-simulated            operating point fails (it had converged on 8062e81)
+linear, ff_hot                      source stepping; 3 ns, 60 mV: code error 1.75 mV, stored
+                                    0.43 mV, ``droop_done`` 37.2 ns; 3 ns, 300 mV: 8.94 and
+                                    7.93 mV, 37.0 ns; 5 ns, 300 mV: 12.93 and 12.95 mV, 35.0 ns;
+                                    falling edge, 60 mV: 1.77 and 1.24 mV, 35.2 ns; 5 ns, 60 mV
+                                    and falling edge, 300 mV: "timestep too small" at 564.1
+                                    and 544.1 ns, in the conversion
+flat, tt and ss_cold, co-simulated  operating point fails in all eight
+flat, ff_hot                        parabola 50 mV over 300 ns: ``droop_done`` -3.70 ns, stored
+                                    0.49 mV; over 500 ns: -74.3 ns, 0.72 mV; 150 mV over 300 ns:
+                                    +26.3 ns, 1.00 mV; raised cosine 50 mV over 500 ns: -3.69 ns,
+                                    0.63 mV
+=================================== ===========================================================
+
+The stops in the conversion come where the last SAR decisions have only a fraction of a
+millivolt on the pair (the latch regenerates from near its metastable point), the same family
+as the stops that the ``conv`` gate removed before the DAC samples; the droop runs of CI all
+went through. Listed under ``rail_shapes`` in ``signoff/pending``.

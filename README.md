@@ -25,7 +25,8 @@ once it is on, so that it cancels the main switch's charge at every rail level. 
           |         v                              v
  vref ----+----> dac (256 x 2x2 um cmim) --top--> comparator (SAR pair) <-- top_ref replica
                                                    |
- bias (constant-gm, start-up) --> buffer       horde_ctrl (SystemVerilog, kit cells)
+ bias (constant-gm, start-up) --> buffer       horde_ctrl (SystemVerilog, kit cells):
+                                               cap_en, sar, conv to capture_timing
  clk, rst_n, enable, arm, trig ---------------> droop_done, ready, timeout, code[7:0]
 ```
 
@@ -39,92 +40,125 @@ other blocks are simulated from their schematics (signoff's tables call such a r
 `decision_time` (2.24 ns at most against 2.5 ns), and it catches the planted hold wire beside the
 rail.
 
-At tt every whole-circuit run has the controller as kit-cell transistors, so the supply current
-includes it. At ss_cold and ff_hot the controller runs as its mapped gate netlist in `d_cosim`
-under Icarus with every analog block on transistors (`doc/notes/controller_views.rst`), and the
-supply current there leaves the controller out.
+The rows `function_tt`, `code_error`, `stored_error`, `done_delay` and `supply_current` at tt
+run the controller as kit-cell transistors, so the supply current includes it. The
+falling-edge rows at tt and every whole-circuit run at ss_cold and ff_hot run the controller as
+its mapped gate netlist in `d_cosim` under Icarus with every analog block on transistors
+(`doc/notes/controller_views.rst`); the supply current there leaves the controller out. The
+controller strobes the SAR pair only for the eight decisions that it reads (its `conv` output,
+`doc/notes/capture_timing_sar_strobe.rst`), and its idle registers have gated clocks.
 
-The figures below come from the clean-clone `.ci/run` of commit cc0bca3 (empty HOME). core
-gave SIGNOFF PASS; horde gave SIGNOFF FAIL, because two droop runs stopped in ngspice with
-timestep too small (tt, 30 mA and ff_hot, 60 mA; `doc/notes/hold_bench_timestep.rst`). Those
-rows stand in `signoff/pending` since; the clean-clone run of 55d3bf2 that followed gave the
-same figures and exited 0 (CI time below).
+The figures below come from the clean-clone `.ci/run` of commit d9ab14d (empty HOME, `CI=true`),
+which exited 0: core SIGNOFF PASS, horde SIGNOFF OPEN, with every open item on
+`signoff/pending`. No run stopped. Every figure comes from runs with `sample_hold` and
+`comparator` extracted and the other blocks from their schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 | --- | --- | --- | --- | --- | --- |
-| code error, 10/30/60 mA | 8 mV | 1.42, stopped, 3.07 | 2.61, 3.88, 0.74 | 2.48, 3.63, stopped | droop |
-| stored-droop error, 10/30/60 mA | 3 mV | 0.67, stopped, 0.57 | 0.10, 0.17, 0.30 | 1.61, 1.37, stopped | droop |
-| droop_done after the minimum, 10/30/60 mA | 0 to 60 ns | 40.5, stopped, 40.5 | 40.3, 40.3, 40.3 | 40.2, 40.2, stopped | droop |
-| supply current, 10/30/60 mA | 430 uA | 291, stopped, 288 | | | droop |
-| code error, 30 mA, falling-edge minimum | 8 mV | 1.76 | | | droop, `dldo_fall` = 1 |
-| droop_done, falling-edge minimum | 0 to 60 ns | 40.3 | | | droop, `dldo_fall` = 1 |
-| hold drift, 2 us at 85 C, 0.65/0.955 V held | 1 mV | 0.058, 0.170 | 0.020, 0.099 | 0.164, 0.192 | hold |
-| hold drift at 1.14 V, 85 C, 0.65/0.955 V | 1 mV | | | 0.166, 0.289 | hold |
-| hold drift, 2 us at 125 C (stretch), 0.65/0.955 V | 3 mV | 0.197, 0.042 | 0.233, stopped | 0.445, 0.725 | hold |
+| code error, 10/30/60 mA | 8 mV | 1.41, 0.15, 1.02 | 1.36, 0.08, 0.83 | 1.53, 0.38, 0.84 | droop |
+| stored-droop error, 10/30/60 mA | 3 mV | 0.08, 0.73, 0.57 | 0.09, 0.18, 0.31 | 1.60, 1.38, 0.75 | droop |
+| droop_done after the minimum, 10/30/60 mA | 0 to 60 ns | 40.5, 40.5, 40.5 | 30.2, 40.3, 40.2 | 40.2, 40.2, 40.1 | droop |
+| supply current, 10/30/60 mA | 430 uA | 273, 271, 271 | | | droop |
+| code error, 30 mA, falling-edge minimum | 8 mV | 1.76 | | | droop, `dldo_fall` = 1, co-simulated |
+| droop_done, falling-edge minimum | 0 to 60 ns | 40.0 | | | droop, `dldo_fall` = 1, co-simulated |
+| SAR strobes a conversion, 10/30/60 mA (own row) | 8 | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 | droop |
+| hold drift, 2 us at 85 C, 0.65/0.955 V held | 1 mV | 0.043, 0.362 | 0.068, 0.289 | 0.011, 0.245 | hold |
+| hold drift at 1.14 V, 85 C, 0.65/0.955 V | 1 mV | | | 0.011, 0.291 | hold |
+| hold drift, 2 us at 125 C (stretch), 0.65/0.955 V | 3 mV | 0.239, 0.477 | 0.153, 0.219 | 0.328, 0.219 | hold |
+| hold drift in capture, 2 us at 85 C, 0.65/0.955 V (own row) | 1 mV | | | 0.131, 0.275 | capture_hold |
 | comparator offset sigma, 30 samples | 4 mV | 1.89 to 2.84 | | | offset |
 | buffer offset sigma, 30 samples | 1.5 mV | 1.20 | | | buffer_dc |
 | pedestal over mismatch, 30 samples, 0.955 V | 0.5 mV | 0.140 | | | pedestal |
 | buffer phase margin, 0.65/0.955 V | 55 deg | 64.4, 64.3 | 67.4, 66.3 | 61.4, 61.8 | buffer_loop |
 | bias start-up | 5 us | 1.88 | 2.08 | 1.83 | startup |
+| hold step, 350 mV recovery (core) | 0.25 mV | 0.164 | 0.149 | 0.178 | hold_step |
+| decision time, 1 mV, 0.65/1.0 V (core) | 2.5 ns | 1.80, 1.83 | 2.12, 2.24 | 1.67, 1.66 | decision |
 
 The offset sigma spans both modes and both common modes (capture pair 2.25 and 2.84 mV, SAR
-pair 1.89 and 2.66 mV at 0.65 and 1.0 V).
+pair 1.89 and 2.66 mV at 0.65 and 1.0 V). The hold benches hold as the product does: `hold`
+runs the handover, the settle cycles and one conversion, then holds with `sar` high and no
+strobe; `capture_hold` holds while the capture pair decides on both edges. Both open their
+window at the end of the holder's own slot, just before the next comparator clock
+(`doc/notes/hold_bench_timestep.rst`, `doc/notes/capture_hold_drift.rst`).
 
-Own figures of the droop bench in the same run, 10/30/60 mA:
+Own figures of the droop bench in the same run, 10/30/60 mA (tt kit-cell controller, ss_cold and
+ff_hot co-simulated):
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| bench droop (mV) | 52.6, stopped, 338.9 | 52.6, 157.9, 338.7 | 52.5, 157.6, stopped |
-| conversion error, code against the held value (mV) | -0.81, stopped, -2.63 | 2.63, 3.98, 0.98 | 3.95, 4.86, stopped |
-| hold loss until the DAC samples (mV) | 0.414, stopped, 0.368 | 0.324, 0.413, 0.294 | 0.322, 0.363, stopped |
+| bench droop (mV) | 52.6, 157.8, 339.0 | 52.6, 157.9, 338.8 | 52.4, 157.6, 338.8 |
+| conversion error, code against the held value at DAC sampling (mV) | -1.55, +0.50, +1.45 | -1.36, +0.02, +1.06 | -0.06, +0.85, +1.44 |
+| buffer part, `ain` against the holder (mV) | -0.09, -0.05, -0.05 | -0.17, -0.13, -0.09 | -0.10, -0.07, -0.04 |
+| converter part, code against `ain` (mV) | -1.46, +0.55, +1.50 | -1.19, +0.15, +1.15 | +0.04, +0.92, +1.48 |
+| hold loss until the DAC samples (mV) | 0.400, 0.334, 0.355 | 0.550, 0.468, 0.294 | 0.312, 0.346, 0.308 |
+| first SAR strobe after the DAC samples (ns) | 20.3 | 20.8 | 20.4 |
+
+The conversion error is within the 2 mV of quantisation at every corner; the earlier +2.6 to
++4.9 mV came from the bench reading the code on the edge that clears its last bit
+(`doc/notes/droop_bench_code_read.rst`). `swap_mv` of the hold bench, read at the end of the
+holder's slot, is +0.86 to +2.14 mV over the three corners.
 
 Rows that are not met, and parts not built yet, stand in `signoff/pending`, which `.ci/run`
 prints.
 
 ### CI time
 
-The clean-clone `.ci/run` of commit 55d3bf2 (empty HOME; the same circuits and benches as
-cc0bca3, with the stopped droop runs on `signoff/pending`) exited 0: core SIGNOFF PASS, horde
-SIGNOFF OPEN, the same runs stopping at the same points. It took 2682 s on 8 cores and 222
-CPU-minutes of user time: within the 240 core-minutes allowed but over the 150 aimed at, so a
-2-core machine would need about 111 minutes against CI's 120 (`ci_time` in `signoff/pending`).
-The runs of each bench in that run, with their wall time from the run folders (other runs shared
-the cores, so each is somewhat above its CPU time; two droop runs and one hold run are cut short
-by their stops):
+The clean-clone `.ci/run` of d9ab14d took 2255 s on 8 cores and 211.4 CPU-minutes of user time
+(`/usr/bin/time`), against the 150 aimed at and the 170 that must not be passed: the CI-time
+item stays open (`ci_time` in `signoff/pending`). On a 2-core machine that is about 110 minutes
+against CI's 120. The budget of each bench was set from single timed runs before the clean-clone
+run. The minutes of each bench are the wall time of its runs from their folders, with eight runs
+sharing the eight cores, so they sum a little above the CPU time.
 
-| Configuration | Bench | Runs | Minutes, all runs | Longest run |
-| --- | --- | --- | --- | --- |
-| horde | droop, tt, kit-cell controller | 4 | 66.9 | 20.6 |
-| horde | droop, ss_cold and ff_hot, co-simulated controller | 6 | 23.6 | 4.4 |
-| horde | hold | 14 | 94.3 | 8.0 |
-| horde | offset (30 samples in each of four cases) | 120 | 17.3 | 0.2 |
-| horde | pedestal (30 samples) | 30 | 5.3 | 0.2 |
-| horde | buffer_dc (30 samples) | 30 | 3.7 | 0.2 |
-| horde | startup | 3 | 0.6 | 0.2 |
-| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.3 | 0.0 |
-| core | hold_step, and the planted fault hold_wire_rail | 3 + 3 | 8.7 | 1.6 |
-| core | decision | 6 | 1.4 | 0.3 |
+| Configuration | Bench | Runs | Budget | Minutes, all runs | Longest run |
+| --- | --- | --- | --- | --- | --- |
+| horde | droop, tt, kit-cell controller | 3 | 54 | 62.6 | 21.2 |
+| horde | droop, tt falling edge, co-simulated | 1 | 5 | 5.6 | 5.6 |
+| horde | droop, ss_cold, co-simulated | 3 | 13 | 15.8 | 5.4 |
+| horde | droop, ff_hot, co-simulated | 3 | 18 | 20.5 | 7.3 |
+| horde | hold | 14 | 38 | 43.4 | 3.5 |
+| horde | capture_hold, ff_hot | 2 | 22 | 22.4 | 11.3 |
+| horde | offset (30 samples in each of four cases) | 120 | 18 | 18.6 | 0.2 |
+| horde | pedestal (30 samples) | 30 | 6 | 5.9 | 0.3 |
+| horde | buffer_dc (30 samples) | 30 | 4 | 3.2 | 0.1 |
+| horde | startup | 3 | 1 | 0.5 | 0.2 |
+| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.5 | 0.2 | 0.0 |
+| core | hold_step, and the planted fault hold_wire_rail with its layout | 3 + 3 | 10 | 13.6 | 2.2 |
+| core | decision | 6 | 2 | 1.5 | 0.3 |
+| | sum | | 191.5 | 214.0 | |
 
-The cc0bca3 run before it took 257 CPU-minutes for the same runs on a more loaded machine.
+Every run that holds `capture_timing` spends most of its steps on the edges' way through its
+delay line of about forty inverting stages (`doc/notes/hold_bench_timestep.rst`), which the
+three tt droop runs with the kit-cell controller and the two capture-hold runs feel most. A
+larger step or a looser `trtol` on the droop deck saved little or moved the stored error by
+0.41 mV (`doc/notes/droop_run_time.rst`).
 
 ## Use
 
-Capture a droop at the typical corner and print the code beside the rail's true minimum
-(`STEP` is the load step in A, `CORNER` one of tt, ss_cold, ff_hot):
+Capture a droop and print the code, the rail's true minimum and the code error in one line
+(`STEP` is the load step in A, `CORNER` one of tt, ss_cold, ff_hot). The controller runs
+co-simulated in Icarus, so a run takes about 5 CPU-minutes; `LOGIC_GATES=1` runs it as
+kit-cell transistors instead (about 18 minutes at tt):
 
     make capture STEP=0.03
 
-Outside CI, `make views CORNER=ss_cold` runs the 60 mA case with both controller views, and
-`make rail` runs the bench DLDO alone at every corner and step (a tuning bench), and
-`make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges (`doc/crossings.rst`, 84 CPU-minutes), and `make rail-shapes` drives the whole circuit
-from a PWL rail with its minimum between samples (`doc/rail_shapes.rst`).
+Every target that simulates builds the controller and the layouts first. Outside CI:
+
+| Command | What it runs |
+| --- | --- |
+| `make views CORNER=ss_cold` | the 60 mA droop with both controller views at one corner |
+| `make rail` | the bench DLDO alone at every corner and step (a tuning bench) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.rst`) |
+| `make rail-shapes` | the whole circuit on a PWL rail with its minimum between samples, tt with both views (`doc/rail_shapes.rst`) |
+| `make rail-shapes-flat` | the flat-bottomed PWL rails at every corner (`doc/rail_shapes.rst`) |
 
 Build everything from source and run every test and the sign-off:
 
     make test
 
 `.ci/run` installs what the project uses and calls `make test`.
+
+FRESH_CLONE
 
 ## Tools
 
