@@ -337,8 +337,8 @@ Drawn core
 ``make crossings`` on a fresh clone of a9521e5, with ``sample_hold`` and ``comparator`` from
 their extracted layouts and the other blocks from their schematics. Three runs (the ff_125
 slot run and both code-edge runs) passed their 30-minute time-out because their processes were
-held stopped while the clean-clone CI run used the machine; they are rerun on their own
-(figures below where they finished). The hold bench is the one that holds after a capture and
+held stopped while the clean-clone CI run used the machine; they were rerun on their own on
+the same clone and finished (figures below). The hold bench is the one that holds after a capture and
 a conversion.
 
 ================== ============================================================================
@@ -352,9 +352,11 @@ buffer_loop        phase margin 64.3 and 63.3 / 64.6 and 65.3 / 61.7 and 62.0 de
 offset             nominal offset within +-0.12 mV in all four cases at every crossing
 pedestal           ``pedestal_mv`` -0.09 and -0.19 / +0.11 and -0.09 / +0.13 and -0.14 mV at 0.65
                    and 0.955 V; ``mux_step_mv`` up to 0.63 mV (ff_hot_low_wcs)
-slot               ``update_ns`` 3.81 / 3.17 / see below; ``slot_errors`` 2 / 6,
-                   ``bias_errors`` 1 / 1 (the bench's reference reads the fresh node while it is
-                   still settling on the drawn core, Capture timing: decision bias)
+slot               ``update_ns`` 3.81 / 3.17 / 2.94; ``slot_errors`` 2 / 6 / 6,
+                   ``bias_errors`` 1 / 1 / 2 (the bench's reference reads the fresh node while
+                   it is still settling on the drawn core, Capture timing: decision bias)
+code_edge          worst edge error 0.90 / 0.52 / 0.73 mV, DAC error 0.002 / 0.005 / 0.012 mV;
+                   codes 0 at 2 mV and 255 at 1022 mV
 hold (ff_125,      0.955 V: drift 0.047 mV, ``swap_mv`` +0.84 mV; 0.65 V: stopped with "timestep
 1.14 V)            too small" at 444.7 ns, during the conversion's decisions
 ================== ============================================================================

@@ -158,7 +158,23 @@ Build everything from source and run every test and the sign-off:
 
 `.ci/run` installs what the project uses and calls `make test`.
 
-FRESH_CLONE
+### README commands on a fresh clone
+
+Each command above was run once on a fresh clone with an empty HOME, after `.ci/run` of
+d9ab14d (`make test`, above); `make capture` and `make rail-shapes-flat` on a clone of d9ab14d,
+the others on a clone of a9521e5, which differs only in the rail-shape deck's flat cases and
+in how `make capture` reads its result. The clone of a9521e5 was held stopped while CI ran,
+and the runs that passed their 30-minute time-out through that were run again on it.
+
+| Command | Result |
+| --- | --- |
+| `make capture STEP=0.03` | ran, 5.0 CPU-minutes: "code 210, rail minimum 0.8422 V, code error 0.18 mV" (an earlier form of the target found no code in the run's summary and was mended) |
+| `make views CORNER=ss_cold` | ran again after its first try passed the time-out while held stopped, 24 CPU-minutes: codes 165 and 165, code error 0.91 and 0.83 mV, stored error 0.30 and 0.31 mV, kit-cell and co-simulated, 8 SAR strobes in both |
+| `make views CORNER=tt` | ran, 24 CPU-minutes: codes 165 and 165, code error 1.02 and 1.00 mV, 8 SAR strobes in both views |
+| `make rail` | ran, exit 0 |
+| `make crossings` | ran; exits non-zero because the hold run at ff_125, 0.65 V stops in ngspice (`doc/crossings.rst`, Drawn core) |
+| `make rail-shapes` | ran, 44 CPU-minutes; exits non-zero: no operating point at ss_cold and at tt co-simulated, three runs stop during the conversion (`doc/rail_shapes.rst`) |
+| `make rail-shapes-flat` | ran, 24 CPU-minutes; exits non-zero: no operating point at tt and ss_cold; `droop_done` early at ff_hot (`doc/rail_shapes.rst`) |
 
 ## Tools
 
