@@ -104,8 +104,8 @@ prints.
 ### CI time
 
 The clean-clone `.ci/run` of d9ab14d took 2255 s on 8 cores and 211.4 CPU-minutes of user time
-(`/usr/bin/time`), against the 150 aimed at and the 170 that must not be passed: the CI-time
-item stays open (`ci_time` in `signoff/pending`). On a 2-core machine that is about 110 minutes
+(`/usr/bin/time`), against the 150 aimed at, and over both the 170 set for this work and the 180 that CI may
+take in all: the CI-time item stays open (`ci_time` in `signoff/pending`). On a 2-core machine that is about 110 minutes
 against CI's 120. The budget of each bench was set from single timed runs before the clean-clone
 run. The minutes of each bench are the wall time of its runs from their folders, with eight runs
 sharing the eight cores, so they sum a little above the CPU time.
