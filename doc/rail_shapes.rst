@@ -616,7 +616,5 @@ flat, ff_hot                        parabola 50 mV over 300 ns: ``droop_done`` -
                                     0.63 mV
 =================================== ===========================================================
 
-The stops in the conversion come where the last SAR decisions have only a fraction of a
-millivolt on the pair (the latch regenerates from near its metastable point), the same family
-as the stops that the ``conv`` gate removed before the DAC samples; the droop runs of CI all
-went through. Listed under ``rail_shapes`` in ``signoff/pending``.
+The stops in the conversion are not traced (Conversion stops in ngspice). The droop runs of
+CI all went through. Listed under ``rail_shapes`` in ``signoff/pending``.

@@ -127,9 +127,10 @@ sharing the eight cores, so they sum a little above the CPU time.
 | core | decision | 6 | 2 | 1.5 | 0.3 |
 | | sum | | 191.5 | 214.0 | |
 
-Every run that holds `capture_timing` spends most of its steps on the edges' way through its
-delay line of about forty inverting stages (`doc/notes/hold_bench_timestep.rst`), which the
-three tt droop runs with the kit-cell controller and the two capture-hold runs feel most. A
+In the hold bench each clock edge took about 30 accepted steps, set by the edge's way through
+`capture_timing`'s delay line of about forty inverting stages
+(`doc/notes/hold_bench_timestep.rst`); the same line is in every whole-circuit and capture-hold
+run, but its share of their time was not measured. A
 larger step or a looser `trtol` on the droop deck saved little or moved the stored error by
 0.41 mV (`doc/notes/droop_run_time.rst`).
 
