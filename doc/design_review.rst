@@ -290,8 +290,9 @@ commands on a fresh clone.
      - Clean-clone run of d9ab14d: hold drift 0.011 to 0.362 mV at 85 C and 0.153 to
        0.477 mV at 125 C (the ss_cold, 0.955 V stretch case runs through), 3.5 minutes a run
        at most; ``capture_hold_drift`` at ff_hot 0.131 and 0.275 mV. ``signoff sim`` at each
-       corner before it: 0.068 / 0.068 (tt), 0.130 / 0.130 (ss_cold), 0.131 / 0.297 mV
-       (ff_hot) at 0.65 / 0.955 V (``doc/notes/capture_hold_drift.rst``).
+       corner before it, extracted: 0.064 / 0.068 (tt; 0.65 V from a scratch copy of the run
+       folder with 100 ps clock edges), 0.130 / 0.130 (ss_cold), 0.131 / 0.297 mV (ff_hot) at
+       0.65 / 0.955 V (``doc/notes/capture_hold_drift.rst``).
    * - W4
      - A user's deck with a PWL rail found no operating point at tt with the co-simulated
        controller, nor at ss_cold.
