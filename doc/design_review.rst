@@ -263,8 +263,9 @@ commands on a fresh clone.
        after its conversion (2.3 to 3 CPU-minutes a run in place of 6 to 8).
      - README, CI time: each bench's runs, budget and CPU from the clean-clone run.
        Clean-clone run of d9ab14d: 211.4 CPU-minutes against a planned 191.5 and the 150
-       aimed at, about 110 minutes on two cores. Not met; ``ci_time`` in
-       ``signoff/pending`` names the delay line of ``capture_timing`` as the next fix.
+       aimed at, about 110 minutes on two cores. Not met (``ci_time`` in
+       ``signoff/pending``): parallel delay taps in place of ``capture_timing``'s delay line
+       saved too little and let droop runs stop (``doc/notes/capture_timing_delay_taps.rst``).
    * - W2
      - ``capture_timing`` strobed the SAR pair on every falling edge while ``sar`` was high,
        about nine times with ``top`` and ``top_ref`` both at ``vref`` before the DAC sampled;
@@ -299,7 +300,9 @@ commands on a fresh clone.
      - major
      - Causes traced to the depth of ``capture_timing``'s delay line and the comparator's
        output latch (``doc/notes/rail_shape_dc_state.rst``); ``pivots`` removed from the
-       rail-shape deck. Not fixed at ss_cold.
+       rail-shape deck. The line alone has no operating point at ss, -40 C; parallel taps in
+       its place gave ss_cold its operating point but were not kept
+       (``doc/notes/capture_timing_delay_taps.rst``). Not fixed at ss_cold.
      - Rail-shape deck on the drawn core, 300 mV, 5 ns: on 8062e81 tt reached its operating
        point with both controller views and ff_hot too (``signoff sim``); ``make
        rail-shapes`` on a fresh clone of a9521e5 reaches it at ff_hot and at tt with the

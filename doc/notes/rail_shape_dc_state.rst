@@ -145,6 +145,11 @@ added to trig reset and latch turns the tt co-simulated deck from converging to 
 Reading
 -------
 
+The line by itself, driven from a pulse through an ``sg13g2_buf_4`` with its loads and ideal
+supplies, has no operating point at ss, -40 C ("Capture timing: delay taps in place of the
+delay line"); parallel taps there gave the ss_cold rail-shape deck its operating point but
+were not kept.
+
 Two causes together decide the outcome: the depth of capture_timing's delay line and the
 comparator's set-reset latch. With the line gone and the latch reset, every deck converges by
 dynamic gmin stepping; with either alone, most fail. The line has a defined DC state (``clk``

@@ -129,10 +129,14 @@ sharing the eight cores, so they sum a little above the CPU time.
 
 In the hold bench each clock edge took about 30 accepted steps, set by the edge's way through
 `capture_timing`'s delay line of about forty inverting stages
-(`doc/notes/hold_bench_timestep.rst`); the same line is in every whole-circuit and capture-hold
-run, but its share of their time was not measured. A
+(`doc/notes/hold_bench_timestep.rst`). Parallel delay taps in its place cut a hold run's
+Newton iterations by about a quarter and the capture-hold run's time not at all, and let droop
+runs stop inside the comparator's regeneration unless the largest step is held near 0.1 ns,
+at about the line's cost; they were not kept (`doc/notes/capture_timing_delay_taps.rst`). A
 larger step or a looser `trtol` on the droop deck saved little or moved the stored error by
-0.41 mV (`doc/notes/droop_run_time.rst`).
+0.41 mV (`doc/notes/droop_run_time.rst`), and `reltol` 1e-3 on the hold deck moved its drift
+by 3.7 mV. The device models' load takes 84 % of a hold run at 5 to 6 Newton iterations a
+time point.
 
 ## Use
 
