@@ -13,7 +13,26 @@ The line alone
 A scratch deck with the ten cells and their loads (the strobe ``xnor2``, the window ``xor2``
 and three ``inv_1``), driven from a pulse through an ``sg13g2_buf_4``, with ideal supplies and
 nothing else, finds no operating point at ss, 1.14 V, -40 C ("Transient op failed, timestep
-too small"); at tt and ff_hot it converges. Started from zero (``uic``) at ss_cold the line
+too small"); at tt and ff_hot it converges. The depth alone is not the cause: the ten cells
+with no load, forty ``inv_1`` or ten ``buf_1`` in a row all converge there by dynamic gmin
+stepping. What fails is a gate that takes both ``clk`` and a deep tap. With the loads removed
+and one two-input gate added:
+
+=========================================== ========================
+Gate and inputs                             Operating point, ss_cold
+=========================================== ========================
+``xnor2`` of ``clk`` and tap 1 or tap 2     dynamic gmin stepping
+``xnor2`` of ``clk`` and tap 5              fails
+``xnor2``, ``xor2`` or ``nand2`` of         fails
+``clk`` and tap 8 (the strobe window)
+``xnor2`` of ``vss`` and tap 8              dynamic gmin stepping
+``xnor2`` of ``clk`` and ``vss``            dynamic gmin stepping
+=========================================== ========================
+
+Every window of the block is such a gate (``clk`` with tap 8, tap 1 with tap 10): ``clk``
+reaches one gate through two paths of very different depth. The taps below reach their gates
+through paths of nearly equal depth, and with them ss_cold converged. Why gmin stepping fails
+on such a pair of paths is not traced. Started from zero (``uic``) at ss_cold the line
 gives, from ``clk`` at half swing, rise / fall:
 
 ======== =============== =============== ===============
