@@ -7,12 +7,13 @@ save v(rail) v(droop_done) v(ready) v(xdut.hold_a) v(xdut.hold_b) v(xdut.sel_a) 
 stop when v(ready) > 1.0 when v(clk) < 0.1
 run
 
+* a failed meas or let keeps the value given here, and the check below finds it
+let nomeas = 1e30
+let vdd_v = nomeas
+let vref_v = nomeas
 let vdd_v = v(par_vdd)[0]
 let vref_v = v(par_vref)[0]
 let half = vdd_v / 2
-
-* a failed meas keeps the value given here, and the check below finds it
-let nomeas = 1e30
 let vpre = nomeas
 let tdone = nomeas
 let tready = nomeas
@@ -78,17 +79,31 @@ let cmp_rise = cmp_high[1,npts-1] * (1 - cmp_high[0,npts-2]) * in_conv[1,npts-1]
 let sar_strobes = floor(mean(cmp_rise) * length(cmp_rise) + 0.5)
 
 let failed = 0
-foreach name vpre tdone tready vmin tmin hold_a hold_b sel_a iavg tsample hold_a_s hold_b_s sel_s tlast_a tlast_b hold_a_l hold_b_l tnext_h ain_s cmp_s tstrobe
+foreach name vdd_v vref_v vpre tdone tready vmin tmin hold_a hold_b sel_a iavg tsample hold_a_s hold_b_s sel_s tlast_a tlast_b hold_a_l hold_b_l tnext_h ain_s cmp_s tstrobe
   if $name ge nomeas
     echo "measurement $name failed, figures withheld"
     let failed = 1
   end
 end
 
-* code at the end of the run, every bit settled
+* code where the run stopped, every bit settled
+* A run that ends without the stop (no clk, too short a run) would read a later code.
 let last = length(v(ready)) - 1
+let ready_end = 0
+let clk_end = nomeas
+let ready_end = v(ready)[last]
+let clk_end = v(clk)[last]
+if ready_end le 1.0 or clk_end ge 0.1
+  echo "run did not stop on the falling clk after ready, figures withheld"
+  let failed = 1
+end
 foreach bit code0 code1 code2 code3 code4 code5 code6 code7
+  let level = nomeas
   let level = v($bit)[last] / vdd_v
+  if level ge nomeas
+    echo "$bit missing, figures withheld"
+    let failed = 1
+  end
   if level gt 0.1 and level lt 0.9
     echo "$bit not settled at the end of the run, figures withheld"
     let failed = 1

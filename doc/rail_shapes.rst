@@ -13,7 +13,8 @@ Bench
 -----
 
 The supplies, clock, controls and the ``horde`` instance are those of the droop bench, and
-both decks read the capture measurements from ``bench/capture_measure.spice``. The linear
+both decks read the capture measurements from ``bench/capture_measure.spice`` (tested by
+``tests/test_capture_measure.py``). The linear
 rail source (``shape`` = 0) is 1.0 V until 60 ns, falls linearly to ``1.0 - depth`` at the
 minimum, and recovers linearly at ``recovery`` back to 1.0 V. It drives the rail through 0.5 ohm into 1 nF, as in the hold
 bench, which rounds the corner within 0.5 ns. The source resistance and the decoupling are

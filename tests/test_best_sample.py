@@ -1,8 +1,7 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_batch import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,12 +38,7 @@ echo "failed = $&failed"
 .endc
 .end
 """
-    path = tmp_path / "best.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    assert done.returncode == 0, done.stderr
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    return {name: float(value) for name, value in figures.items()}, done.stdout
+    return run_deck(tmp_path, deck)
 
 
 def test_known_answer(tmp_path):
