@@ -98,8 +98,10 @@ Every stop came while the comparator regenerated. In the 10 mA case the step gre
 to 0.21 ns through the regeneration, the step to 72.58 ns was taken with ``set`` moving
 0.33 V, and from there no step converged down to 6.25e-22 s. The same copy of the run folder,
 one change at a time: ideal capacitors in place of the gate loads stop at 92.6 ns; ``trtol``
-3 and ``itl4`` 40 stop at the same 72.58 ns; a largest step of 0.1 ns (269 CPU-s),
-``trtol`` 1 (530 CPU-s) and ``rshunt`` 1e12 run through. With the line, some stage of it
+3 and ``itl4`` 40 stop at the same 72.58 ns; a largest step of 0.1 ns, ``trtol`` 1 (530
+CPU-s) and ``rshunt`` 1e12 run through. Run side by side on an otherwise quiet machine, the
+case with the taps and a largest step of 0.1 ns took 276 CPU-s and the same case with the
+line (its clean-clone CI run folder of d9ab14d) 309 CPU-s. With the line, some stage of it
 switched through the first five nanoseconds of every slot and held the step near 0.1 ns
 across the decision, which is also why the line cost time.
 
@@ -110,7 +112,7 @@ The taps gave the operating point at ss_cold that the line cannot, but saved onl
 quarter of the hold bench's iterations and none of the capture-hold bench's time, moved the
 ss_cold conversion by a code, raised ``slot_errors`` at ss_cold and, with the decks' step
 control, let runs stop inside the comparator's regeneration. A largest step of 0.1 ns keeps
-them running at about the line's cost. The line stays. Why no step converges after a long
+them running at nine tenths of the line's cost. The line stays. Why no step converges after a long
 step through the regeneration is not traced; it is the same kind of stop as in "Conversion
 stops in ngspice".
 
