@@ -146,9 +146,14 @@ Reading
 -------
 
 The line by itself, driven from a pulse through an ``sg13g2_buf_4`` with its loads and ideal
-supplies, has no operating point at ss, -40 C ("Capture timing: delay taps in place of the
-delay line"); parallel taps there gave the ss_cold rail-shape deck its operating point but
-were not kept.
+supplies, has no operating point at ss, -40 C, because ``clk`` and a deep tap meet in one
+window gate ("Capture timing: delay taps in place of the delay line"); parallel taps there
+gave the ss_cold rail-shape deck its operating point but were not kept. In that deck alone,
+an ``sg13g2_and2_1`` of the window gate's early input (``clk``, tap 1) with ``active``, low at
+DC, makes it converge. On the rail-shape deck of 71caf30 (operating point alone, copies of
+the run folders) the same two ``and2`` gates leave ss_cold and tt co-simulated failing, with
+or without the latch reset above; tt with kit cells and ff_hot converge with either, as
+without them.
 
 Two causes together decide the outcome: the depth of capture_timing's delay line and the
 comparator's set-reset latch. With the line gone and the latch reset, every deck converges by
