@@ -37,7 +37,8 @@ cbuf_in buf_in vss 90f
 .control
 set num_threads=1
 save v(rail) v(hold_a) v(hold_b)
-tran 10p 235n
+* a 10 ps ceiling gave the same steps within 1 uV at five times the run time
+tran 0.1n 235n
 
 * held value just before each recovery and once the rail has settled (5 tau)
 meas tran ha_before find v(hold_a) at=39n
