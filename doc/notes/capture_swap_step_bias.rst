@@ -91,7 +91,105 @@ them, with the opposite sign.
    back at 2.66 um: the attempt moves the tt miss from early to late and changes the pedestal
    bench's ``mux_step_mv`` by a millivolt, with the droop and hold rows not rerun on it.
 
-Not fixed: the decision bias is not within 0.1 mV at every corner, and ss_cold has no figure.
-The slot bench still cannot place the
-bias on the drawn core ("Capture timing: decision bias between holder and fresh sample", "On
-the extracted core").
+Runs on this tree before attempts 2 and 3 (0ca4c67, trim 2.66 um square and 4/0.5 um),
+ff_hot: parabola 50 mV over 500 ns, judged -1.40 and -0.90 mV, ``droop_done`` -74.3 ns, stored
+error 0.72 mV (5.5 CPU-minutes); raised cosine 50 mV over 500 ns, -1.55 and -0.85 mV, -3.69 ns,
+0.63 mV (6.2). Pedestal bench at tt over 30 samples: ``pedestal_abs_mv`` 0.087 to 0.140 and
+``mux_step_mv`` -0.27 to +0.42 at 0.955 V, 0.091 to 0.144 and -0.41 to +0.11 at 0.85 V (14.4
+CPU-minutes for both levels).
+
+Attempts 2 and 3 were sized on scratch copies of a tt pedestal run folder (extracted
+sample_hold, nominal matching; ff_hot by its models, 85 C and 1.26 V in the same deck, about
+0.3 CPU-minutes a run). Each figure is the mean of the two swap steps, ``hold_b`` and ``hold_a``:
+
+=========================== ========== ========== ========== ==========
+Trim, both sides            tt, 0.85 V tt, 0.955  ff_hot,    ff_hot,
+                            (mV)       V (mV)     0.85 V     0.955 V
+=========================== ========== ========== ========== ==========
+2.66 um, 4 um (before)      -0.09      +0.06      -0.17      -0.11
+2.66 um, 6 um               +1.53      +2.02      +1.90      +2.34
+3.0 um, 4 um                +0.97      +1.12      +0.95      +1.01
+2.2 um, 6.1 um (attempt 2)  +0.37      +0.88      +0.70      +1.17
+2.29 um, 5.9 um                        +0.91                 +1.16
+=========================== ========== ========== ========== ==========
+
+Per um of PMOS width 0.81 and 0.98 mV at tt, 1.03 and 1.23 mV at ff_hot (0.85 and 0.955 V); per
+um2 of capacitor 0.55 mV at tt, 0.58 mV at ff_hot. The PMOS gives 0.25 mV a um more at ff_hot,
+the capacitor about the same at both.
+
+2. PMOS 4 to 6.1/0.5 um and capacitor 2.66 to 2.2 um square, both sides, scratch: the sizes
+   edited in the extracted netlist of the run folders. The sizes solve, with the coefficients
+   above, for +0.83 mV more returned at tt and +1.3 mV at ff_hot near 0.95 V (the bias before
+   at tt, and attempt 1's +0.45 mV left at ff_hot plus its 0.9 mV); the pedestal bench gave
+   +0.83 and +1.28 mV over the trim before.
+
+   ========================================= ======== ======== ========= ======== =======
+   Case                                      Judged   Judged   Done      Stored   CPU
+                                             higher,  lower,   delay     error    (min)
+                                             lowest   highest  (ns)      (mV)
+                                             (mV)     (mV)
+   ========================================= ======== ======== ========= ======== =======
+   ff_hot, parabola, 50 mV over 500 ns       -0.081   +0.0001  +36.3     0.29     7.3
+   ff_hot, raised cosine, 50 mV over 500 ns  -0.002   +0.094   +56.3     0.17     8.0
+   tt, parabola, 50 mV over 500 ns, kit-cell +0.040   +0.119   **+66.0** 0.12     36.5
+   controller (``logic_gates`` = 1)
+   ========================================= ======== ======== ========= ======== =======
+
+   At ff_hot the bias at equal levels is within 0.1 mV on both shapes. At tt it lies toward a
+   swap by 0.04 to 0.12 mV: a sample 0.12 mV above the holder was taken, one 0.04 mV above was
+   judged higher. The held value is 0.12 mV below the true minimum, and ``droop_done`` comes
+   66.0 ns after it, 6 ns past the three capture clocks (60 ns) of the specification: with
+   ``k`` = 2e-4 mV/ns^2 a bias of 0.1 mV toward a swap adds about 30 ns to the 36 ns of an
+   unbiased decision ("When droop_done comes early" in "Rail shapes"). The tt spread left is
+   about 0.1 mV against ff_hot, in the direction that more PMOS with less capacitor would take.
+
+   Not drawn: in row R0 a 6.1 um PMOS ring would reach the vss rail.
+
+3. PMOS 5.88/0.5 um, the widest whose ring keeps the 0.22 um of rule M1.e to the vss rail of
+   R0 (5.9 um failed it at 0.20 um), and capacitor 2.29 um square, refitted on the pedestal
+   bench to attempt 2's returns (5.9 um and 2.29 um: +0.91 and +1.16 mV at 0.955 V against
+   +0.88 and +1.17 mV). Schematic and drawing; DRC and LVS pass.
+
+   ========================================= ======== ======== ========= ======== =======
+   Case                                      Judged   Judged   Done      Stored   CPU
+                                             higher,  lower,   delay     error    (min)
+                                             lowest   highest  (ns)      (mV)
+                                             (mV)     (mV)
+   ========================================= ======== ======== ========= ======== =======
+   scratch, 5.9 um: ff_hot, parabola, 50 mV  -0.081   +0.0001  +36.3     0.29     7.6
+   over 500 ns
+   scratch, 5.9 um: ff_hot, raised cosine,   -0.002   +0.094   +56.3     0.19     8.0
+   50 mV over 500 ns
+   scratch, 5.9 um: tt, parabola, kit-cell,  none     none     none      none     2.3
+   operating point failed
+   drawn: ff_hot, parabola, 50 mV over       -0.081   +0.0001  +36.3     0.31     7.7
+   500 ns
+   drawn: tt, parabola, kit-cell, operating  none     none     none      none     2.1
+   point failed
+   drawn: tt, parabola, co-simulated,        none     none     none      none     0.6
+   operating point failed
+   ========================================= ======== ======== ========= ======== =======
+
+   The tt decks failed by dynamic gmin, true gmin and source stepping, then "Transient op
+   failed, timestep too small", as "Rail shape bench: DC state of the whole circuit" describes
+   for a change anywhere in the netlist; not worked on. Attempt 3 has no tt figure: on the
+   pedestal bench it returns 0.03 mV more than attempt 2 at tt and 0.01 mV less at ff_hot, so
+   its tt bias toward a swap is expected a few hundredths of a millivolt above attempt 2's
+   0.12 mV, and ``droop_done`` a little later than 66 ns.
+
+   Checks of the drawing: ``signoff run signoff/core.toml`` SIGNOFF PASS, hold_step 0.163,
+   0.149 and 0.178 mV at tt, ss_cold and ff_hot, decision_time 2.24 ns at most (12.1
+   CPU-minutes). Pedestal bench at tt over 30 samples, 0.955 V: ``pedestal_abs_mv`` 0.094 to
+   0.141 (0.5 mV limit), ``mux_step_mv`` +0.88 to +1.22, the millivolt that the whole circuit
+   loses beyond this bench, settle 4.19 to 4.42 ns (6.3 CPU-minutes). Droop bench at ff_hot,
+   60 mA: code error 0.85 mV, stored error 0.51 mV, ``droop_done`` 40.1 ns, 8 SAR strobes, 301
+   uA; with ``dldo_fall`` = 1, 1.57 mV, 0.36 mV and 39.9 ns (10.8 CPU-minutes for both). The
+   hold, capture_hold and the other droop runs were not rerun on it.
+
+Attempt 3 is drawn. At ff_hot the decision bias at equal levels is within 0.1 mV on both
+500 ns shapes. Not fixed: at tt, attempt 2 leaves a bias toward a swap of up to 0.12 mV and
+``droop_done`` 66.0 ns after the minimum of the parabola 50 mV over 500 ns, 6 ns late against
+the specification, and attempt 3 has no tt figure; ss_cold has none; the 300 ns shapes and the
+150 mV depth near 0.85 V, where the PMOS returns about 0.2 mV less than at 0.95 V at ff_hot,
+were not rerun. The slot bench still cannot place the bias on the drawn core ("Capture timing:
+decision bias between holder and fresh sample", "On the extracted core").
