@@ -324,15 +324,15 @@ commands on a fresh clone.
      - Flat-bottomed cases in the rail-shape deck (``shape``, ``span``) and the slot verdicts
        against the rail (``doc/notes/capture_swap_step_bias.rst``). The bias comes from the
        new holder's swap step, about 1 mV. Three recorded attempts on the mux charge trim;
-       the third is drawn: a 2.29 um capacitor and a 5.88/0.5 um PMOS, whose return grows
-       with the corner as the loss does.
+       the third, drawn (a 2.29 um capacitor and a 5.88/0.5 um PMOS, whose return grows with
+       the corner as the loss does), stopped a hold run of its clean-clone CI run and was
+       taken back.
      - Flat-bottom cases, drawn core, before the attempts: ``droop_done`` -44.2 ns at tt
        (parabola, 50 mV over 500 ns, ``signoff sim`` on 31084cb); ``make rail-shapes-flat`` on
        a fresh clone of d9ab14d: -3.70, -74.3 and -3.69 ns in three ff_hot cases. With attempt
        3 (``signoff sim``): ff_hot parabola +36.3 ns, stored error 0.31 mV, bias within
        0.1 mV; with attempt 2's sizes the tt parabola (kit-cell controller) +66.0 ns, 6 ns
-       late; no operating point at tt with attempt 3, no ss_cold figure. Not met at tt
-       (``flat_bottom_done`` and ``decision_bias`` in ``signoff/pending``).
+       late. Not met (``flat_bottom_done`` and ``decision_bias`` in ``signoff/pending``).
    * - W7
      - The kit's clock-gate cells give their output only as a Liberty ``state_function``,
        which the co-simulated view cannot map.

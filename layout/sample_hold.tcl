@@ -79,10 +79,8 @@ set G(p_0p5_0p13) {sd 0.255 m2lo -0.060 m2hi 0.380 gy -0.440 ghw 0.100 m1lo -0.0
 set G(p_0p15_0p5) {sd 0.470 m2lo 0.015 m2hi 0.305 gy -0.265 ghw 0.140 m1lo 0.055 m1hi 0.265 m1x 0.620 rx 1.060 ry 0.845 bx 1.440 by 1.225}
 set G(p_0p15_0p13) {sd 0.285 m2lo 0.055 m2hi 0.345 gy -0.300 ghw 0.100 m1lo 0.095 m1hi 0.305 m1x 0.435 rx 0.875 ry 0.880 bx 1.255 by 1.260}
 set G(p_0p46_0p5) {sd 0.440 m2lo -0.040 m2hi 0.360 gy -0.420 ghw 0.140 m1lo 0.000 m1hi 0.320 m1x 0.590 rx 1.030 ry 0.960 bx 1.410 by 1.340}
-# p_5p88_0p5 follows the 0.46, 0.5 and 1 um entries, linear in w/2, as its
-# generated box does; its ring clears the vss rail by the 0.22 um of M1.e, so
-# 5.88 um is the widest that R0 holds
-set G(p_5p88_0p5) {sd 0.440 m2lo -2.750 m2hi 3.070 gy -3.130 ghw 0.140 m1lo -2.710 m1hi 3.030 m1x 0.590 rx 1.030 ry 3.670 bx 1.410 by 4.050}
+# p_4_0p5 is not measured: it follows the 0.46, 0.5 and 1 um entries, linear in w/2
+set G(p_4_0p5) {sd 0.440 m2lo -1.810 m2hi 2.130 gy -2.190 ghw 0.140 m1lo -1.770 m1hi 2.090 m1x 0.590 rx 1.030 ry 2.730 bx 1.410 by 3.110}
 
 set M1ONLY {mn_sw mp_sw mn_mx mn_indd}
 # rail devices whose S/D face a hold or floating node: their metal1 strips sit
@@ -375,7 +373,7 @@ set R0DEVS {
     {mp_tgm p 0.3 0.13 mtop S}
     {mp_ctm p 0.15 0.5 mtop D}
     {mn_mx n 1 0.13 n}
-    {mp_cc p 5.88 0.5 p}
+    {mp_cc p 4 0.5 p}
     {mp_dm p 0.5 0.5 p}
     {mn_dm n 2.75 0.13 n}
     {mp_sw p 1 0.5 p}
@@ -640,7 +638,7 @@ proc branch {sg sfx} {
     riser [rz hold] [expr {$yh - 0.3}] [ty C0 hold]
     set dcc [expr {[rz cc] - 2.3}]
     set ycc 29.9
-    capat cc 2.29 $dcc $ycc
+    capat cc 2.66 $dcc $ycc
     R m6 [expr {[rz hold] - 0.82}] 24.56 [expr {$dcc + 0.82}] [expr {$ycc + 0.82}]
     R m5 [expr {$dcc + 1.0}] [expr {$ycc - 0.3}] [expr {[rz cc] + 0.3}] [expr {$ycc + 0.3}]
     V via4 [rz cc] $ycc

@@ -175,10 +175,10 @@ xmn_plm_b mcasc_b off_b on_b vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p
 * The boost capacitor of each mux switch and about 30 fF of bootstrap wiring take
 * their charge from buf_in, so the new holder loses 5 to 6.5 mV at a swap on the
 * drawn block. on_x rises only when hold_x becomes the holder, and these trims
-* return that charge. The PMOS part follows the input and corner dependence of the loss.
-xcc_a hold_a on_a cap_cmim w=2.29u l=2.29u $ with the PMOS, fitted in the whole circuit at tt and ff_hot
-xmp_cc_a hold_a on_a hold_a vdd sg13_lv_pmos w=5.88u l=0.5u ad=1.999p as=1.999p pd=12.44u ps=12.44u $ the widest that row R0 holds
-xcc_b hold_b on_b cap_cmim w=2.29u l=2.29u
-xmp_cc_b hold_b on_b hold_b vdd sg13_lv_pmos w=5.88u l=0.5u ad=1.999p as=1.999p pd=12.44u ps=12.44u
+* return that charge. The PMOS part follows the input dependence of the loss.
+xcc_a hold_a on_a cap_cmim w=2.66u l=2.66u $ fitted on the pedestal bench, extracted block
+xmp_cc_a hold_a on_a hold_a vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcc_b hold_b on_b cap_cmim w=2.66u l=2.66u
+xmp_cc_b hold_b on_b hold_b vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 .ends sample_hold

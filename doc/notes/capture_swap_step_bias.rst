@@ -183,13 +183,20 @@ the capacitor about the same at both.
    0.141 (0.5 mV limit), ``mux_step_mv`` +0.88 to +1.22, the millivolt that the whole circuit
    loses beyond this bench, settle 4.19 to 4.42 ns (6.3 CPU-minutes). Droop bench at ff_hot,
    60 mA: code error 0.85 mV, stored error 0.51 mV, ``droop_done`` 40.1 ns, 8 SAR strobes, 301
-   uA; with ``dldo_fall`` = 1, 1.57 mV, 0.36 mV and 39.9 ns (10.8 CPU-minutes for both). The
-   hold, capture_hold and the other droop runs were not rerun on it.
+   uA; with ``dldo_fall`` = 1, 1.57 mV, 0.36 mV and 39.9 ns (10.8 CPU-minutes for both).
 
-Attempt 3 is drawn. At ff_hot the decision bias at equal levels is within 0.1 mV on both
-500 ns shapes. Not fixed: at tt, attempt 2 leaves a bias toward a swap of up to 0.12 mV and
-``droop_done`` 66.0 ns after the minimum of the parabola 50 mV over 500 ns, 6 ns late against
-the specification, and attempt 3 has no tt figure; ss_cold has none; the 300 ns shapes and the
-150 mV depth near 0.85 V, where the PMOS returns about 0.2 mV less than at 0.95 V at ff_hot,
-were not rerun. The slot bench still cannot place the bias on the drawn core ("Capture timing:
+   The clean-clone ``.ci/run`` of attempt 3 (4473925, 37.6 minutes on 8 cores, 233.3
+   CPU-minutes) failed: the hold run at ss_cold, 85 C, 0.955 V held stopped with "timestep too
+   small" at 523.9 ns, inside the conversion's decisions (the kind of stop of "Conversion stops
+   in ngspice"), and the three tt droop runs with the kit-cell controller found their operating
+   point only by source stepping and took 28.7 to 29.6 minutes each against about 21. Every
+   other row was met: core SIGNOFF PASS. Attempt 3 was taken back; the trim is 2.66 um square
+   and 4/0.5 um again.
+
+Not fixed, after three recorded attempts. Attempt 3 brought the decision bias at equal levels
+within 0.1 mV at ff_hot on both 500 ns shapes, but at tt attempt 2 left a bias toward a swap of
+up to 0.12 mV and ``droop_done`` 66.0 ns after the minimum of the parabola 50 mV over 500 ns,
+6 ns late against the specification; attempt 3 has no tt figure and ss_cold none; the 300 ns
+shapes and the 150 mV depth near 0.85 V, where the PMOS returns about 0.2 mV less than at
+0.95 V at ff_hot, were not rerun, and the drawn attempt stopped a CI hold run. The slot bench still cannot place the bias on the drawn core ("Capture timing:
 decision bias between holder and fresh sample", "On the extracted core").

@@ -18,9 +18,5 @@ prints the result as ``mux_step_mv``.
 The trim sizes depend on the mux device sizes. Any change to the mux switch or
 its bootstrap needs the trim refitted on the pedestal bench at the three corners.
 
-On the drawn block the bootstrap wiring takes 5 to 6.5 mV, and the trim was
-fitted as a 2.66 um square ``cap_cmim`` and a 4/0.5 um PMOS (note on bootstrap
-wiring). In the whole circuit the new holder lost about 1 mV more, and the trim
-is now a 2.29 um square ``cap_cmim`` and a 5.88/0.5 um PMOS, refitted against
-the capture decision at tt and ff_hot (note "Capture decision bias from the swap
-step on the drawn core", attempt 3).
+On the drawn block the bootstrap wiring takes 5 to 6.5 mV, and the trim is a
+2.66 um square ``cap_cmim`` and a 4/0.5 um PMOS (note on bootstrap wiring).
