@@ -37,7 +37,7 @@ cbuf_in buf_in vss 90f
 .control
 set num_threads=1
 save v(rail) v(hold_a) v(hold_b)
-* a 10 ps ceiling gave the same steps within 1 uV at five times the run time
+* a 10 ps ceiling gave the same held-value steps within 1 uV at five times the run time
 tran 0.1n 235n
 
 * held value just before each recovery and once the rail has settled (5 tau)

@@ -590,10 +590,11 @@ slot to slot, up to about +0.9 mV at tt and +1.5 mV at ff_hot, against the 0.1 m
 from the swap step on the drawn core", three attempts).
 
 The drawn trim of that note's attempt 3 (2.29 um square and 5.88/0.5 um) gave, on the parabola
-50 mV over 500 ns at ff_hot, ``droop_done`` +36.3 ns, stored error 0.31 mV and judged -0.081
-and +0.0001 mV (7.7 CPU-minutes); its tt deck failed the operating point with both controller
-views. It was taken back: in the clean-clone CI run of it a hold run stopped (note, attempt
-3), and the trim is 2.66 um and 4/0.5 um again, with the figures above. On attempt 2's scratch netlist the same case at tt
+50 mV over 500 ns at ff_hot (``signoff sim``, extracted sample_hold and comparator),
+``droop_done`` +36.3 ns, stored error 0.31 mV and judged -0.081 and +0.0001 mV (7.7
+CPU-minutes); its tt deck failed the operating point with both controller views. It was taken
+back: in the clean-clone CI run of it a hold run stopped (note, attempt 3), and the trim is
+2.66 um and 4/0.5 um again, with the figures above. On attempt 2's scratch netlist the same case at tt
 (kit-cell controller) came 66.0 ns after the minimum, 6 ns past the specification's 60 ns, and
 the raised cosine 50 mV over 500 ns at ff_hot 56.3 ns after it.
 

@@ -10,7 +10,7 @@ and not kept.
 The line alone
 --------------
 
-A scratch deck with the ten cells and their loads (the strobe ``xnor2``, the window ``xor2``
+A scratch deck with the ten cells and their loads (kit cells from their SPICE netlists) (the strobe ``xnor2``, the window ``xor2``
 and three ``inv_1``), driven from a pulse through an ``sg13g2_buf_4``, with ideal supplies and
 nothing else, finds no operating point at ss, 1.14 V, -40 C ("Transient op failed, timestep
 too small"); at tt and ff_hot it converges. The depth alone is not the cause: the ten cells
@@ -96,8 +96,8 @@ slot, ss_cold                                       ``slot_errors`` 6, ``bias_er
 
 Every stop came while the comparator regenerated. In the 10 mA case the step grew from 0.07
 to 0.21 ns through the regeneration, the step to 72.58 ns was taken with ``set`` moving
-0.33 V, and from there no step converged down to 6.25e-22 s. The same copy of the run folder,
-one change at a time: ideal capacitors in place of the gate loads stop at 92.6 ns; ``trtol``
+0.33 V, and from there no step converged down to 6.25e-22 s. The same copy of the run folder
+(``signoff sim``, extracted sample_hold and comparator), one change at a time: ideal capacitors in place of the gate loads stop at 92.6 ns; ``trtol``
 3 and ``itl4`` 40 stop at the same 72.58 ns; a largest step of 0.1 ns, ``trtol`` 1 (530
 CPU-s) and ``rshunt`` 1e12 run through. Run side by side on an otherwise quiet machine, the
 case with the taps and a largest step of 0.1 ns took 276 CPU-s and the same case with the
@@ -116,6 +116,7 @@ them running at nine tenths of the line's cost. The line stays. Why no step conv
 step through the regeneration is not traced; it is the same kind of stop as in "Conversion
 stops in ngspice".
 
-The hold deck with ``reltol`` 1e-3 (as the droop deck) in place of 1e-4, on the same run
-folder: 113 CPU-s against 153, drift 3.77 mV against 0.024 (3.51 mV of it in the
+The hold deck with ``reltol`` 1e-3 (as the droop deck) in place of 1e-4, on the copy of the
+ss_cold, 85 C, 0.65 V hold run folder with the taps above (extracted sample_hold and
+comparator): 113 CPU-s against 153, drift 3.77 mV against 0.024 (3.51 mV of it in the
 conversion). The hold deck keeps 1e-4.

@@ -150,7 +150,7 @@ supplies, has no operating point at ss, -40 C, because ``clk`` and a deep tap me
 window gate ("Capture timing: delay taps in place of the delay line"); parallel taps there
 gave the ss_cold rail-shape deck its operating point but were not kept. In that deck alone,
 an ``sg13g2_and2_1`` of the window gate's early input (``clk``, tap 1) with ``active``, low at
-DC, makes it converge. On the rail-shape deck of 662477d (operating point alone, copies of
+DC, makes it converge. On the rail-shape deck of 662477d (operating point alone, extracted sample_hold and comparator, copies of
 the run folders) the same two ``and2`` gates leave ss_cold and tt co-simulated failing, with
 or without the latch reset above; tt with kit cells and ff_hot converge with either, as
 without them.

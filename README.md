@@ -140,7 +140,8 @@ at nine tenths of the line's cost; they were not kept (`doc/notes/capture_timing
 larger step or a looser `trtol` on the droop deck saved little or moved the stored error by
 0.41 mV (`doc/notes/droop_run_time.rst`), and `reltol` 1e-3 on the hold deck moved its drift
 by 3.7 mV. The device models' load takes 84 % of a hold run at 5 to 6 Newton iterations a
-time point.
+time point (a copy of the ss_cold, 85 C, 0.65 V hold run folder of d9ab14d, extracted
+sample_hold and comparator, timed alone).
 
 ## Use
 
