@@ -91,7 +91,7 @@ which both are simulated from their extraction and every other block from its sc
      - major
      - The hold bench runs the core alone; whole-circuit runs start from an operating point,
        arm shortly before the step, stop at ``ready`` and save only measured nodes.
-     - With the controller co-simulated at ss_cold and ff_hot (V1), a droop run there takes 5 to 7 minutes; a tt run with the transistor controller takes about 21 (clean-clone run of 749efcb, eight runs sharing eight cores). The README keeps each bench's runs, budget and time from the clean-clone run; that of 749efcb took 199.8 CPU-minutes, over the 150 aimed at (``ci_time`` in ``signoff/pending``, W1).
+     - With the controller co-simulated at ss_cold and ff_hot (V1), a droop run there takes 5 to 7 minutes; a tt run with the transistor controller takes about 21 (clean-clone run of 40301da, eight runs sharing eight cores). The README keeps each bench's runs, budget and time from the clean-clone run; that of 40301da took 194.4 CPU-minutes, over the 150 aimed at (``ci_time`` in ``signoff/pending``, W1).
 
 Second review
 -------------
@@ -262,9 +262,9 @@ commands on a fresh clone.
        have gated clocks; the hold bench holds as the product does, with the clock stopped
        after its conversion (2.3 to 3 CPU-minutes a run in place of 6 to 8).
      - README, CI time: each bench's runs, budget and CPU from the clean-clone run.
-       Clean-clone run of d9ab14d: 211.4 CPU-minutes against a planned 191.5; of 749efcb,
-       with the hold-step deck's steps set by its edges: 199.8 CPU-minutes against a planned
-       184 and the 150 aimed at, about 105 minutes on two cores. Not met (``ci_time`` in
+       Clean-clone run of d9ab14d: 211.4 CPU-minutes against a planned 191.5; of 40301da,
+       with the hold-step deck's steps set by its edges: 194.4 CPU-minutes against a planned
+       184 and the 150 aimed at, about 102 minutes on two cores. Not met (``ci_time`` in
        ``signoff/pending``): parallel delay taps in place of ``capture_timing``'s delay line
        saved too little and let droop runs stop (``doc/notes/capture_timing_delay_taps.rst``).
    * - W2

@@ -48,7 +48,7 @@ its mapped gate netlist in `d_cosim` under Icarus with every analog block on tra
 controller strobes the SAR pair only for the eight decisions that it reads (its `conv` output,
 `doc/notes/capture_timing_sar_strobe.rst`), and its idle registers have gated clocks.
 
-The figures below come from the clean-clone `.ci/run` of commit 749efcb (empty HOME, `CI=true`),
+The figures below come from the clean-clone `.ci/run` of commit 40301da (empty HOME, `CI=true`),
 which exited 0: core SIGNOFF PASS, horde SIGNOFF OPEN, with every open item on
 `signoff/pending`. No run stopped. Every figure comes from runs with `sample_hold` and
 `comparator` extracted and the other blocks from their schematics.
@@ -103,34 +103,34 @@ prints.
 
 ### CI time
 
-The clean-clone `.ci/run` of 749efcb took 2071 s on 8 cores and 199.8 CPU-minutes of user time
+The clean-clone `.ci/run` of 40301da took 1989 s on 8 cores and 194.4 CPU-minutes of user time
 (`/usr/bin/time`), against the 150 aimed at, and over both the 170 set for this work and the 180
 that CI may take in all: the CI-time item stays open (`ci_time` in `signoff/pending`). On a
-2-core machine that is about 105 minutes against CI's 120. The budget of each bench was set
+2-core machine that is about 102 minutes against CI's 120, not well inside it. The budget of each bench was set
 from single timed runs before the clean-clone run. The minutes of each bench are the wall time
 of its runs from their folders, with eight runs sharing the eight cores, so they sum a little
 above the CPU time.
 
 | Configuration | Bench | Runs | Budget | Minutes, all runs | Longest run |
 | --- | --- | --- | --- | --- | --- |
-| horde | droop, tt, kit-cell controller | 3 | 54 | 61.7 | 21.1 |
-| horde | droop, tt falling edge, co-simulated | 1 | 5 | 6.0 | 6.0 |
-| horde | droop, ss_cold, co-simulated | 3 | 13 | 15.1 | 5.2 |
-| horde | droop, ff_hot, co-simulated | 3 | 18 | 18.7 | 6.4 |
-| horde | hold | 14 | 38 | 41.9 | 3.5 |
-| horde | capture_hold, ff_hot | 2 | 22 | 24.2 | 12.1 |
-| horde | offset (30 samples in each of four cases) | 120 | 18 | 18.8 | 0.3 |
-| horde | pedestal (30 samples) | 30 | 6 | 6.3 | 0.3 |
-| horde | buffer_dc (30 samples) | 30 | 4 | 3.7 | 0.2 |
+| horde | droop, tt, kit-cell controller | 3 | 54 | 60.2 | 20.8 |
+| horde | droop, tt falling edge, co-simulated | 1 | 5 | 5.5 | 5.5 |
+| horde | droop, ss_cold, co-simulated | 3 | 13 | 14.3 | 5.2 |
+| horde | droop, ff_hot, co-simulated | 3 | 18 | 19.2 | 6.5 |
+| horde | hold | 14 | 38 | 41.8 | 3.5 |
+| horde | capture_hold, ff_hot | 2 | 22 | 22.3 | 11.2 |
+| horde | offset (30 samples in each of four cases) | 120 | 18 | 17.6 | 0.2 |
+| horde | pedestal (30 samples) | 30 | 6 | 6.2 | 0.3 |
+| horde | buffer_dc (30 samples) | 30 | 4 | 3.5 | 0.1 |
 | horde | startup | 3 | 1 | 0.6 | 0.2 |
 | horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.5 | 0.2 | 0.0 |
-| core | hold_step, and the planted fault hold_wire_rail with its layout | 3 + 3 | 2.5 | 2.1 | 0.4 |
-| core | decision | 6 | 2 | 1.3 | 0.3 |
-| | sum | | 184 | 200.5 | |
+| core | hold_step, and the planted fault hold_wire_rail with its layout | 3 + 3 | 2.5 | 1.9 | 0.3 |
+| core | decision | 6 | 2 | 1.4 | 0.3 |
+| | sum | | 184 | 195.0 | |
 
 The hold-step deck now lets the edges set its steps (a 0.1 ns ceiling in place of 10 ps, the
 same figures within 1 uV, `doc/notes/hold_step_run_time.rst`), which took its six runs from 13.6
-to 2.1 minutes; every other bench is as in the clean-clone run of d9ab14d (211.4 CPU-minutes).
+to 1.9 minutes; every other bench is as in the clean-clone run of d9ab14d (211.4 CPU-minutes).
 In the hold bench each clock edge took about 30 accepted steps, set by the edge's way through
 `capture_timing`'s delay line of about forty inverting stages
 (`doc/notes/hold_bench_timestep.rst`). Parallel delay taps in its place cut a hold run's
