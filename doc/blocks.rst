@@ -195,7 +195,8 @@ clk         in        capture clock
 rst_n       in        asynchronous reset, low active
 enable      in        low: idle, flags and code cleared on the next rising edge
 arm         in        a rising edge, synchronised, starts a capture from idle
-trig        in        droop flag of the DLDO
+trig        in        droop flag of the DLDO, raised once the rail is 25 mV or more below its
+                      1.0 V target
 higher      in        the last capture slot kept its holder
 out         in        SAR decision, high clears the trial bit
 droop_done  out       three successive higher slots after ``trig``; held until the next start
@@ -207,6 +208,10 @@ sar         out       hold and SAR mode
 sample      out       high: the DAC's bottom plates follow the buffer
 conv        out       high over the eight SAR decisions (the ``trial`` register)
 =========== ========= ======================================================================
+
+An earlier ``trig`` fails on the first capture after power-up at ss_cold, where ``droop_done``
+can rise before the true minimum, because until ``sel_a`` first moves the selected mux side is
+not boosted and the first swap pulls the new holder below the rail.
 
 Idle registers have their clocks gated, each by a latch open while ``clk`` is low and an
 ``and2`` (a latch open while ``clk`` is high and a ``nor2b`` for the falling-edge counters).

@@ -353,3 +353,8 @@ commands on a fresh clone.
      - Each README command run once on a fresh clone (README, Use): ``make capture
        STEP=0.03`` printed "code 210, rail minimum 0.8422 V, code error 0.18 mV" in 5.0
        CPU-minutes.
+   * - W9
+     - An early ``trig`` can end the first capture after power-up before the minimum at ss_cold.
+     - major
+     - ``trig`` rises 25 mV or more below target (``horde_ctrl`` ports).
+     - None; the droop bench starts from an operating point.
