@@ -91,7 +91,7 @@ which both are simulated from their extraction and every other block from its sc
      - major
      - The hold bench runs the core alone; whole-circuit runs start from an operating point,
        arm shortly before the step, stop at ``ready`` and save only measured nodes.
-     - With the controller co-simulated at ss_cold and ff_hot (V1), a droop run there takes 5 to 7 minutes; a tt run with the transistor controller takes about 21 (clean-clone run of 40301da, eight runs sharing eight cores). The README keeps each bench's runs, budget and time from the clean-clone run; that of 40301da took 194.4 CPU-minutes, over the 150 aimed at (``ci_time`` in ``signoff/pending``, W1).
+     - With the controller co-simulated at ss_cold and ff_hot (V1), a droop run there takes 5 to 7 minutes; a tt run with the transistor controller takes about 21 (clean-clone run of 40301da, eight runs sharing eight cores), and 39 to 42 on the slower machine of 834fcbd. The README keeps each bench's runs, budget and time from the clean-clone runs; that of 40301da took 194.4 CPU-minutes and that of 834fcbd 404.0, over the 150 aimed at (``ci_time`` in ``signoff/pending``, W1).
 
 Second review
 -------------
@@ -264,7 +264,8 @@ commands on a fresh clone.
      - README, CI time: each bench's runs, budget and CPU from the clean-clone run.
        Clean-clone run of d9ab14d: 211.4 CPU-minutes against a planned 191.5; of 40301da,
        with the hold-step deck's steps set by its edges: 194.4 CPU-minutes against a planned
-       184 and the 150 aimed at, about 102 minutes on two cores. Not met (``ci_time`` in
+       184 and the 150 aimed at, about 102 minutes on two cores; of 834fcbd, on a machine about
+       1.5 times slower a core, 404.0 CPU-minutes with the same figures. Not met (``ci_time`` in
        ``signoff/pending``): parallel delay taps in place of ``capture_timing``'s delay line
        saved too little and let droop runs stop (``doc/notes/capture_timing_delay_taps.rst``).
    * - W2

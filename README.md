@@ -48,10 +48,11 @@ its mapped gate netlist in `d_cosim` under Icarus with every analog block on tra
 controller strobes the SAR pair only for the eight decisions that it reads (its `conv` output,
 `doc/notes/capture_timing_sar_strobe.rst`), and its idle registers have gated clocks.
 
-The figures below come from the clean-clone `.ci/run` of commit 40301da (empty HOME, `CI=true`),
+The figures below come from the clean-clone `.ci/run` of commit 834fcbd (empty HOME, `CI=true`),
 which exited 0: core SIGNOFF PASS, horde SIGNOFF OPEN, with every open item on
-`signoff/pending`. No run stopped. Every figure comes from runs with `sample_hold` and
-`comparator` extracted and the other blocks from their schematics.
+`signoff/pending`. No run stopped, and every figure is the same as in the run of 40301da. Every
+figure comes from runs with `sample_hold` and `comparator` extracted and the other blocks from
+their schematics.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -103,30 +104,34 @@ prints.
 
 ### CI time
 
-The clean-clone `.ci/run` of 40301da took 1989 s on 8 cores and 194.4 CPU-minutes of user time
-(`/usr/bin/time`), against the 150 aimed at, and over both the 170 set for this work and the 180
+The clean-clone `.ci/run` of 834fcbd took 4144 s on 8 cores and 404.0 CPU-minutes of user time
+(`/usr/bin/time`); that of 40301da, the same benches and runs on a faster machine, took 1989 s
+and 194.4 CPU-minutes. Both are over the 150 aimed at, the 170 set for this work and the 180
 that CI may take in all: the CI-time item stays open (`ci_time` in `signoff/pending`). On a
-2-core machine that is about 102 minutes against CI's 120, not well inside it. The budget of each bench was set
-from single timed runs before the clean-clone run. The minutes of each bench are the wall time
-of its runs from their folders, with eight runs sharing the eight cores, so they sum a little
-above the CPU time.
+2-core machine 194.4 CPU-minutes is about 102 minutes against CI's 120, and 404.0 about 202.
+On the machine of 834fcbd a hold run alone took 4.4 minutes against 6.7 with eight runs sharing
+the eight cores, and a tt kit-cell droop run took 39 to 42 minutes, past the 30-minute time-out
+that stopped all three in the clean-clone run of 55f4cea; the droop and capture-hold benches
+now have 60 minutes a run. The budget of each bench was set from single timed runs before the
+clean-clone run of 40301da. The minutes of each bench are the wall time of its runs from their
+folders, with eight runs sharing the eight cores, so they sum a little above the CPU time.
 
-| Configuration | Bench | Runs | Budget | Minutes, all runs | Longest run |
-| --- | --- | --- | --- | --- | --- |
-| horde | droop, tt, kit-cell controller | 3 | 54 | 60.2 | 20.8 |
-| horde | droop, tt falling edge, co-simulated | 1 | 5 | 5.5 | 5.5 |
-| horde | droop, ss_cold, co-simulated | 3 | 13 | 14.3 | 5.2 |
-| horde | droop, ff_hot, co-simulated | 3 | 18 | 19.2 | 6.5 |
-| horde | hold | 14 | 38 | 41.8 | 3.5 |
-| horde | capture_hold, ff_hot | 2 | 22 | 22.3 | 11.2 |
-| horde | offset (30 samples in each of four cases) | 120 | 18 | 17.6 | 0.2 |
-| horde | pedestal (30 samples) | 30 | 6 | 6.2 | 0.3 |
-| horde | buffer_dc (30 samples) | 30 | 4 | 3.5 | 0.1 |
-| horde | startup | 3 | 1 | 0.6 | 0.2 |
-| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.5 | 0.2 | 0.0 |
-| core | hold_step, and the planted fault hold_wire_rail with its layout | 3 + 3 | 2.5 | 1.9 | 0.3 |
-| core | decision | 6 | 2 | 1.4 | 0.3 |
-| | sum | | 184 | 195.0 | |
+| Configuration | Bench | Runs | Budget | Minutes, 40301da | Longest | Minutes, 834fcbd | Longest |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| horde | droop, tt, kit-cell controller | 3 | 54 | 60.2 | 20.8 | 120.9 | 41.8 |
+| horde | droop, tt falling edge, co-simulated | 1 | 5 | 5.5 | 5.5 | 11.1 | 11.1 |
+| horde | droop, ss_cold, co-simulated | 3 | 13 | 14.3 | 5.2 | 28.4 | 10.0 |
+| horde | droop, ff_hot, co-simulated | 3 | 18 | 19.2 | 6.5 | 40.5 | 14.7 |
+| horde | hold | 14 | 38 | 41.8 | 3.5 | 93.3 | 7.8 |
+| horde | capture_hold, ff_hot | 2 | 22 | 22.3 | 11.2 | 45.9 | 23.1 |
+| horde | offset (30 samples in each of four cases) | 120 | 18 | 17.6 | 0.2 | 33.3 | 0.4 |
+| horde | pedestal (30 samples) | 30 | 6 | 6.2 | 0.3 | 14.6 | 0.6 |
+| horde | buffer_dc (30 samples) | 30 | 4 | 3.5 | 0.1 | 8.2 | 0.3 |
+| horde | startup | 3 | 1 | 0.6 | 0.2 | 1.0 | 0.4 |
+| horde | buffer_loop, and the planted fault miller_tenth | 6 + 6 | 0.5 | 0.2 | 0.0 | 0.4 | 0.1 |
+| core | hold_step, and the planted fault hold_wire_rail with its layout | 3 + 3 | 2.5 | 1.9 | 0.3 | 4.1 | 0.8 |
+| core | decision | 6 | 2 | 1.4 | 0.3 | 3.5 | 0.7 |
+| | sum | | 184 | 195.0 | | 405.2 | |
 
 The hold-step deck now lets the edges set its steps (a 0.1 ns ceiling in place of 10 ps, the
 same figures within 1 uV, `doc/notes/hold_step_run_time.rst`), which took its six runs from 13.6
