@@ -264,8 +264,8 @@ commands on a fresh clone.
      - README, CI time: each bench's runs, budget and CPU from the clean-clone run.
        Clean-clone run of d9ab14d: 211.4 CPU-minutes against a planned 191.5; of 40301da,
        with the hold-step deck's steps set by its edges: 194.4 CPU-minutes against a planned
-       184 and the 150 aimed at, about 102 minutes on two cores; of 834fcbd, on a machine about
-       1.5 times slower a core, 404.0 CPU-minutes with the same figures. Not met (``ci_time`` in
+       184 and the 150 aimed at, about 102 minutes on two cores; of 834fcbd, on a slower
+       machine, 404.0 CPU-minutes with the same figures. Not met (``ci_time`` in
        ``signoff/pending``): parallel delay taps in place of ``capture_timing``'s delay line
        saved too little and let droop runs stop (``doc/notes/capture_timing_delay_taps.rst``).
    * - W2

@@ -109,10 +109,8 @@ The clean-clone `.ci/run` of 834fcbd took 4144 s on 8 cores and 404.0 CPU-minute
 and 194.4 CPU-minutes. Both are over the 150 aimed at, the 170 set for this work and the 180
 that CI may take in all: the CI-time item stays open (`ci_time` in `signoff/pending`). On a
 2-core machine 194.4 CPU-minutes is about 102 minutes against CI's 120, and 404.0 about 202.
-On the machine of 834fcbd a hold run alone took 4.4 minutes against 6.7 with eight runs sharing
-the eight cores, and a tt kit-cell droop run took 39 to 42 minutes, past the 30-minute time-out
-that stopped all three in the clean-clone run of 55f4cea; the droop and capture-hold benches
-now have 60 minutes a run. The budget of each bench was set from single timed runs before the
+The droop and capture-hold benches allow 60 minutes a run, since the tt kit-cell droop runs
+passed 30 on the slower machine (`doc/notes/droop_run_timeout.rst`). The budget of each bench was set from single timed runs before the
 clean-clone run of 40301da. The minutes of each bench are the wall time of its runs from their
 folders, with eight runs sharing the eight cores, so they sum a little above the CPU time.
 
